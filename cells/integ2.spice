@@ -1,0 +1,41 @@
+* Second integrator
+
+.subckt integ2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vdda vssa
+
+XRA sp sn x2p x2n vcm ph2 ph2_b vdda vssa ringamp
+
+* p side
+XCSp tp bp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XNBp bp ph1 x1p vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XPBp bp ph1_b x1p vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNCp bp ph3 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XPCp bp ph3_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNTp tp ph1e vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTp tp ph1e_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XNSp tp ph3 sp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSp tp ph3_b sp vdda sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCIp sp x2p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XNRp sp irst x2p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRp sp irst_b x2p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* n side
+XCSn tn bn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XNBn bn ph1 x1n vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XPBn bn ph1_b x1n vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNCn bn ph3 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XPCn bn ph3_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNTn tn ph1e vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTn tn ph1e_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XNSn tn ph3 sn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSn tn ph3_b sn vdda sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCIn sn x2n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XNRn sn irst x2n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRn sn irst_b x2n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire load estimate
+CWx2p x2p vssa 10f
+CWx2n x2n vssa 10f
+CWsp sp vssa 5f
+CWsn sn vssa 5f
+
+.ends integ2

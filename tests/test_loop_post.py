@@ -1,0 +1,141 @@
+# Loop measurement tests
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from measure import (MeasureError, code_to_fs, loop_codes, read_table,  # noqa: E402
+                     rising_edges, unfinished_conversions, window_mean_error)
+
+VDD = 1.8
+PERIOD = 100e-9
+STEP = 0.5e-9
+
+
+def waveforms(codes, ready=None, dout_lag=0.0):
+    """Controller outputs for a code sequence; dout changes dout_lag after dv rises."""
+    ready = ready if ready is not None else [1] * len(codes)
+    time = np.arange(0, (len(codes) + 1) * PERIOD, STEP)
+    dv = np.zeros_like(time)
+    p3 = np.zeros_like(time)
+    rdy = np.zeros_like(time)
+    bits = {bit: np.zeros_like(time) for bit in range(4)}
+    for index, code in enumerate(codes):
+        capture = index * PERIOD + 60e-9
+        p3[(time >= capture) & (time < capture + 40e-9)] = VDD
+        rdy[(time >= capture - 30e-9) & (time < capture + 10e-9)] = VDD * ready[index]
+        dv[(time >= capture) & (time < capture + 20e-9)] = VDD
+        for bit in range(4):
+            bits[bit][time >= capture + dout_lag] = VDD * ((code >> bit) & 1)
+    return {"time": time, "v(dv)": dv, "v(p3)": p3, "v(rdy)": rdy,
+            **{f"v(dout{bit})": bits[bit] for bit in range(4)}}
+
+
+def write_table(path, table):
+    names = list(table)
+    data = np.column_stack([table[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_code_levels():
+    assert code_to_fs(0) == -1.0
+    assert code_to_fs(15) == 1.0
+    assert code_to_fs(9) == pytest.approx(3 / 15)
+    with pytest.raises(MeasureError):
+        code_to_fs(16)
+
+
+def test_rising_edges_interpolate():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.0, 1.0, 0.0])
+    assert rising_edges(time, wave, 0.25) == pytest.approx([1.25])
+
+
+def test_codes_decode_bit_order():
+    codes = [1, 8, 14, 3]
+    assert loop_codes(waveforms(codes), VDD) == codes
+
+
+def test_codes_sampled_after_the_strobe():
+    codes = [2, 9, 4, 12, 7]
+    lagging = waveforms(codes, dout_lag=10e-9)
+    assert loop_codes(lagging, VDD, strobe_delay=15e-9) == codes
+    assert loop_codes(lagging, VDD, strobe_delay=5e-9) == [0] + codes[:-1]
+
+
+def test_window_uses_last_64_of_96():
+    codes = [0] * 32 + [12] * 64 + [15] * 10
+    mean, error = window_mean_error(codes, 0.4)
+    assert mean == pytest.approx(9 / 15)
+    assert error == pytest.approx(9 / 15 - 0.4)
+
+
+def test_window_error_has_no_sign():
+    low = [10] * 96
+    high = [11] * 96
+    assert window_mean_error(low, 0.4)[1] == pytest.approx(abs(5 / 15 - 0.4))
+    assert window_mean_error(high, 0.4)[1] == pytest.approx(abs(7 / 15 - 0.4))
+
+
+def test_too_few_codes_fail():
+    with pytest.raises(MeasureError):
+        window_mean_error([8] * 95, 0.0)
+
+
+def test_mid_rail_bit_fails():
+    table = waveforms([5, 6])
+    table["v(dout2)"][:] = VDD / 2
+    with pytest.raises(MeasureError):
+        loop_codes(table, VDD)
+
+
+def test_unfinished_counts_low_ready():
+    table = waveforms([8, 8, 8, 8], ready=[1, 0, 1, 0])
+    assert unfinished_conversions(table, VDD) == 2
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(str(tmp_path / "absent.dat"))
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(dv)\n0 0\n1e-9 nan?\n")
+    with pytest.raises(MeasureError):
+        read_table(str(garbled))
+    short = tmp_path / "short.dat"
+    short.write_text("time v(dv)\n0 0 0\n")
+    with pytest.raises(MeasureError):
+        read_table(str(short))
+
+
+def run_post(folder, vin_fs="0.4"):
+    environ = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDDD=str(VDD),
+                   SIGNOFF_VIN_FS=vin_fs)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
+                          env=environ, capture_output=True, text=True)
+
+
+def test_post_script_figures(tmp_path):
+    # Alternate codes 10 and 11: mean 6/15 FS, exactly +0.4 FS.
+    codes = [10, 11] * 50
+    write_table(tmp_path / "loop.dat", waveforms(codes))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["mean_fs"]) == pytest.approx(0.4, abs=1e-6)
+    assert float(figures["err_fs"]) == pytest.approx(0.0, abs=1e-6)
+    assert figures["unfinished"] == "0"
+
+
+def test_post_script_fails_without_data(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
