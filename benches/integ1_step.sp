@@ -3,6 +3,8 @@
 * supplies and bench references
 vsup vsup 0 {vdd}
 rsup vsup vdda 1
+vsupl vsupl 0 {vdd}
+rsupl vsupl vddl 1
 vrp nrp 0 1.3
 rrp nrp vrefp 50
 vrn nrn 0 0.5
@@ -76,12 +78,13 @@ xdut vinp vinn vrefp vrefn vcm x1p x1n ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b
 + selhi selhi selhi selhi selhi selhi selhi sel7 sello sello sello sello sello sello sello vdda 0 integ1
 
 * next stages, integ2 and the x1 part of the SAR array
-xint2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vdda 0 integ2
+* The loads run from their own supply, so vsup carries integ1 alone.
+xint2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vddl 0 integ2
 * SAR x1 load, p side: capacitive estimate, 30 units of 20 fF switched on phase 1
 xsnp x1p ph1 sbp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspp x1p ph1_b sbp vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xspp x1p ph1_b sbp vddl sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrnp vcm ph2 sbp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrpp vcm ph2_b sbp vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrpp vcm ph2_b sbp vddl sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xscp0 sbp vcm sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xscp1 sbp vcm sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xscp2 sbp vcm sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
@@ -115,9 +118,9 @@ xscp29 sbp vcm sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
 * SAR x1 load, n side: capacitive estimate, 30 units of 20 fF switched on phase 1
 xsnn x1n ph1 sbn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspn x1n ph1_b sbn vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xspn x1n ph1_b sbn vddl sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrnn vcm ph2 sbn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrpn vcm ph2_b sbn vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrpn vcm ph2_b sbn vddl sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xscn0 sbn vcm sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xscn1 sbn vcm sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xscn2 sbn vcm sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
@@ -155,7 +158,7 @@ cwxn x1n 0 30f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n)
+save v(x1p) v(x1n) v(vsup) i(vsup)
 tran 0.5n 2400n
 let dx = v(x1p) - v(x1n)
 meas tran x2 find dx at=298.9n
@@ -212,5 +215,12 @@ echo "res_p215_mv = $&r_p215"
 echo "res_m215_mv = $&r_m215"
 echo "res_p200_mv = $&r_p200a"
 echo "res_m200_mv = $&r_m200a"
+
+* report integ1 power over two whole periods
+* It is the ring amplifier with its CMFB, plus about 10 uW of DAC unit drivers.
+let psup = -v(vsup) * i(vsup)
+meas tran ra_power avg psup from=300n to=500n
+let ra_power_uw = 1e6 * ra_power
+echo "ra_power_uw = $&ra_power_uw"
 .endc
 .end

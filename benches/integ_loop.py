@@ -18,9 +18,12 @@ from netlist import NetlistError, is_mos, join_instance, read_subcircuits, split
 # inductor feeds with the DC level and a 1 F capacitor feeds with the AC injection.
 BREAK_HENRY = 1e9
 INJECT_FARAD = 1.0
-# Floating nodes get their phase-2 values through resistors this large (corner below 1 Hz).
-HOLD_OHM = 1e12
+# The settled point keeps the charge that phase 2 left on every capacitor. An ideal inductor in
+# series with a source of that voltage across each capacitor holds it at DC and is open above
+# a few hertz; the sweep starts at 1 kHz.
+HOLD_HENRY = 1e9
 
+SETTLE = {"ph3": 0, "ph1": 0, "ph1e": 0, "ph2": 1, "irst": 1}
 PHASES = {
     "phase3": {"ph3": 1, "ph1": 0, "ph1e": 0, "ph2": 0, "irst": 0},
     "phase1": {"ph3": 0, "ph1": 1, "ph1e": 1, "ph2": 0, "irst": 0},
@@ -32,11 +35,33 @@ class LoopError(Exception):
     pass
 
 
-def open_ringamp(block):
-    """A copy of the ring amplifier with its loop opened at the first-stage gates."""
-    ports = block["ports"]
-    summing = ports[:2]
-    outputs = ports[2:4]
+class Groups:
+    """Nets joined by ideal inductors and sources."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            net = self.parent[net]
+        return net
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+    def same(self, first, second):
+        return self.find(first) == self.find(second)
+
+    def would_join(self, first, second, nets):
+        """True if joining would put two of the given nets in one group."""
+        roots = {self.find(net) for net in nets}
+        return self.find(first) in roots and self.find(second) in roots
+
+
+def auto_zero_gates(block):
+    """Map each summing-node port to the net on the far plate of its auto-zero capacitor."""
+    summing = block["ports"][:2]
     gates = {}
     for line in block["lines"]:
         name, nodes, model, parameters = split_instance(line)
@@ -47,30 +72,59 @@ def open_ringamp(block):
                     gates[port] = [node for node in lowered if node != port][0]
     if sorted(gates) != sorted(summing):
         raise LoopError("the ring amplifier has no auto-zero capacitor on each summing node")
+    return gates
 
+
+def capacitors(block):
+    """Plate nets of every MIM capacitor of the block."""
+    found = []
+    for line in block["lines"]:
+        name, nodes, model, parameters = split_instance(line)
+        if "mim" in model.lower():
+            found.append((name.lower(), nodes[0].lower(), nodes[1].lower()))
+    return found
+
+
+def open_ringamp(block, held):
+    """A copy of the ring amplifier opened at its first-stage gates, each capacitor held at
+    its phase-2 voltage, and each summing node held to its output (the integrator at zero)."""
+    gates = auto_zero_gates(block)
     lines = []
     moved = 0
-    phase2 = {"ph2", "ph2_b"}
-    for index, line in enumerate(block["lines"]):
+    for line in block["lines"]:
         name, nodes, model, parameters = split_instance(line)
-        lowered = [node.lower() for node in nodes]
-        if is_mos(nodes, model):
-            if lowered[1] in gates.values():
-                lowered[1] += "_in"
-                moved += 1
-            if lowered[1] in phase2:
-                lines.append(f"rhold{index} {lowered[0]} {lowered[2]} {HOLD_OHM:g}")
-            line = join_instance(name, lowered, model, parameters)
+        if is_mos(nodes, model) and nodes[1].lower() in gates.values():
+            nodes = list(nodes)
+            nodes[1] = nodes[1].lower() + "_in"
+            moved += 1
+            line = join_instance(name, nodes, model, parameters)
         lines.append(line)
     if moved < 2:
         raise LoopError("no first-stage device gates the auto-zero capacitors")
 
-    for side, (port, output) in enumerate(zip(summing, outputs)):
+    ports = block["ports"]
+    pairs = list(zip(ports[:2], ports[2:4]))
+    for side, (port, output) in enumerate(pairs):
         gate = gates[port]
         lines += [f"lbreak{side} {gate} {gate}_in {BREAK_HENRY:g}",
                   f"cinject{side} {gate}_in loop_inject{side} {INJECT_FARAD:g}",
-                  f"rholdcc{side} {port} {gate} {HOLD_OHM:g}",
-                  f"rholdci{side} {port} {output} {HOLD_OHM:g}"]
+                  f"lintegrator{side} {port} {output} {HOLD_HENRY:g}"]
+
+    # Hold each capacitor unless a path of holds already fixes its voltage, because a loop of
+    # ideal sources is singular, and never tie the two sides' loops together.
+    groups = Groups()
+    for port, output in pairs:
+        groups.join(port, output)
+        groups.join(gates[port], gates[port] + "_in")
+    outputs = [output for _, output in pairs]
+    for index, (name, first, second) in enumerate(capacitors(block)):
+        if name not in held:
+            raise LoopError(f"no phase-2 voltage for {name}")
+        if groups.same(first, second) or groups.would_join(first, second, outputs):
+            continue
+        groups.join(first, second)
+        lines += [f"lhold{index} {first} hold{index} {HOLD_HENRY:g}",
+                  f"vhold{index} hold{index} {second} {held[name]:.6g}"]
     header = block["header"].split()
     header[1] = "ringamp_open"
     return "\n".join([" ".join(header)] + lines + [".ends"]), gates
@@ -104,8 +158,8 @@ def phase_sources(phases, vdd):
     return lines
 
 
-def bench(block, phases, mode, vdd):
-    """Top level around the opened integrator with its real neighbours."""
+def bench(block, phases, mode, vdd, suffix="_open"):
+    """Top level around the integrator under test with its real neighbours."""
     lines = [
         "vvdda vdda 0 {}".format(vdd),
         "vvrefp vrefp_src 0 1.3", "rvrefp vrefp_src vrefp 50",
@@ -122,12 +176,43 @@ def bench(block, phases, mode, vdd):
         selects = " ".join(f"sel{unit}" for unit in range(15))
         lines += [f"vsel{unit} sel{unit} 0 {level(unit < 8, vdd)}" for unit in range(15)]
         lines += [f"xdut vinp vinn vrefp vrefn vcm x1p x1n {phase_lines} {selects} vdda 0 "
-                  "integ1_open",
+                  f"integ1{suffix}",
                   f"xnext x1p x1n x2p x2n vcm {phase_lines} vdda 0 integ2", sar]
     else:
         lines += ["rx1p vcm_src x1p 100", "rx1n vcm_src x1n 100",
-                  f"xdut x1p x1n x2p x2n vcm {phase_lines} vdda 0 integ2_open", sar]
+                  f"xdut x1p x1n x2p x2n vcm {phase_lines} vdda 0 integ2{suffix}", sar]
     return lines
+
+
+def plate_probe(node, amplifier, integrator):
+    """Top-level expression for a net of the ring amplifier inside the integrator."""
+    ports = amplifier["ports"]
+    if node not in ports:
+        return f"v(xdut.xra.{node})"
+    parent = integrator["amplifier_nodes"][ports.index(node)]
+    if parent not in integrator["ports"]:
+        return f"v(xdut.{parent})"
+    return "0" if parent == "vssa" else f"v({parent})"
+
+
+def amplifier_nodes(integrator):
+    for line in integrator["lines"]:
+        name, nodes, model, parameters = split_instance(line)
+        if model.lower() == "ringamp":
+            if name.lower() != "xra":
+                raise LoopError(f"the ring amplifier instance is {name}, not XRA")
+            return [node.lower() for node in nodes]
+    raise LoopError("the integrator holds no ring amplifier")
+
+
+def settle_analysis(amplifier, integrator):
+    """Operating point in phase 2 with the integrator reset: each capacitor's voltage."""
+    lines = [".control", "set num_threads=1", "op"]
+    for index, (name, first, second) in enumerate(capacitors(amplifier)):
+        lines.append(f"let q{index} = {plate_probe(first, amplifier, integrator)} - "
+                     f"{plate_probe(second, amplifier, integrator)}")
+        lines.append(f'echo "q{index} = $&q{index}"')
+    return lines + [".endc"]
 
 
 def analysis(gates, mode):
@@ -138,7 +223,7 @@ def analysis(gates, mode):
         expression = f"-({ret[0]} - {ret[1]})/({inj[0]} - {inj[1]})"
     else:
         expression = f"-({ret[0]} + {ret[1]})/({inj[0]} + {inj[1]})"
-    return [".control", "set num_threads=1", "op", "ac dec 20 10 10g",
+    return [".control", "set num_threads=1", "op", "ac dec 20 1k 10g",
             f"let loop = {expression}", "let loop_re = real(loop)", "let loop_im = imag(loop)",
             "set wr_singlescale", "set wr_vecnames", "wrdata loop.dat loop_re loop_im",
             ".endc"]
@@ -169,6 +254,23 @@ def margins(frequency, loop):
     return results, 20 * math.log10(magnitude[0])
 
 
+def simulate(folder, label, deck):
+    """Run one deck in its own folder; an ngspice error is a failed run."""
+    run_folder = os.path.join(folder, label)
+    os.makedirs(run_folder, exist_ok=True)
+    path = os.path.join(run_folder, "loop.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    print(f"integ_loop: {label}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", path], cwd=run_folder, capture_output=True,
+                            text=True)
+    with open(os.path.join(run_folder, "loop.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
+        raise LoopError(f"ngspice failed on {label}, see {label}/loop.log")
+    return run_folder, result.stdout
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("integ1", "integ2"):
         print("usage: integ_loop.py integ1|integ2", file=sys.stderr)
@@ -185,33 +287,35 @@ def main():
 
     try:
         blocks = read_subcircuits(netlist, (block, "ringamp", "integ2", "sar"))
+        amplifier = blocks["ringamp"]
+        integrator = dict(blocks[block], amplifier_nodes=amplifier_nodes(blocks[block]))
+        top = [f".include {header}", f".include {netlist}"]
+
+        # Find the charge that phase 2 leaves on each capacitor
+        deck = [f"* {block} loop, settle"] + top + bench(block, SETTLE, "common", vdd, "") \
+            + settle_analysis(amplifier, integrator) + [".end"]
+        _, output = simulate(folder, "settle", deck)
+        values = dict(re.findall(r"^q(\d+) = (\S+)$", output, re.MULTILINE))
+        held = {}
+        for index, (name, first, second) in enumerate(capacitors(amplifier)):
+            if str(index) not in values:
+                raise LoopError(f"the settle run printed no voltage for {name}")
+            held[name] = float(values[str(index)])
 
         # Open the amplifier of the block under test
-        opened, gate_map = open_ringamp(blocks["ringamp"])
-        gates = [gate_map[port] for port in blocks["ringamp"]["ports"][:2]]
-        integrator = with_open_amplifier(blocks[block], f"{block}_open")
+        opened, gate_map = open_ringamp(amplifier, held)
+        gates = [gate_map[port] for port in amplifier["ports"][:2]]
+        copy = with_open_amplifier(blocks[block], f"{block}_open")
 
         figures = {}
         worst = None
         for phase_name, phases in PHASES.items():
             for mode in MODES:
                 label = f"{phase_name}_{mode}"
-                run_folder = os.path.join(folder, label)
-                os.makedirs(run_folder, exist_ok=True)
-                deck = [f"* {block} loop, {label}", ".global loop_inject0 loop_inject1",
-                        f".include {header}", f".include {netlist}",
-                        opened, integrator] + bench(block, phases, mode, vdd) \
+                deck = [f"* {block} loop, {label}", ".global loop_inject0 loop_inject1"] + top \
+                    + [opened, copy] + bench(block, phases, mode, vdd) \
                     + analysis(gates, mode) + [".end"]
-                path = os.path.join(run_folder, "loop.sp")
-                with open(path, "w") as handle:
-                    handle.write("\n".join(deck) + "\n")
-                print(f"integ_loop: {label}", file=sys.stderr)
-                result = subprocess.run(["ngspice", "-b", path], cwd=run_folder,
-                                        capture_output=True, text=True)
-                with open(os.path.join(run_folder, "loop.log"), "w") as handle:
-                    handle.write(result.stdout + result.stderr)
-                if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
-                    raise LoopError(f"ngspice failed on {label}, see {label}/loop.log")
+                run_folder, _ = simulate(folder, label, deck)
                 table = read_table(os.path.join(run_folder, "loop.dat"))
                 loop = table["loop_re"] + 1j * table["loop_im"]
                 results, dc_db = margins(table["frequency"], loop)
@@ -219,9 +323,9 @@ def main():
                 crossover = [at for at, margin in results if margin == lowest][0]
                 figures[f"{label}_pm_deg"] = lowest
                 figures[f"{label}_ugf_mhz"] = crossover / 1e6
-                figures[f"{label}_dc_db"] = dc_db
+                figures[f"{label}_gain_db"] = dc_db
                 worst = lowest if worst is None else min(worst, lowest)
-    except (OSError, LoopError, MeasureError, NetlistError) as error:
+    except (OSError, ValueError, LoopError, MeasureError, NetlistError) as error:
         print(f"integ_loop: {error}", file=sys.stderr)
         return 1
 

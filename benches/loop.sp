@@ -58,7 +58,7 @@ save v(dv) v(dout3) v(dout2) v(dout1) v(dout0) v(p3) v(rdy)
 + v(vdda_src) v(vddd_src) v(vrefp_src) v(vrefn_src) v(vcm_src)
 + i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
 + v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
-tran 0.2n 10.25u 0
+tran 5n 10.25u 0
 
 * mean power over the last 64 cycles
 let analog_power = -(v(vdda_src)*i(vvdda) + v(vrefp_src)*i(vvrefp) + v(vrefn_src)*i(vvrefn) + v(vcm_src)*i(vvcm))

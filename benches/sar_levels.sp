@@ -162,11 +162,11 @@ while n lt 46
   end
 
   * time from ph2 to ready
-  let tdone = -1
-  meas tran tdone when v(rdy)=$&vmid rise=1 td=$&trise
-  if tdone gt trise
-    if tdone lt tend
-      let dn = (tdone - trise)*1e9
+  let tready = -1
+  meas tran tready when v(rdy)=$&vmid rise=1 td=$&trise
+  if tready gt trise
+    if tready lt tend
+      let dn = (tready - trise)*1e9
       if dn gt done_ns
         let done_ns = dn
       end

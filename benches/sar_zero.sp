@@ -54,7 +54,7 @@ crdy rdy 0 10f
 
 .control
 set num_threads=1
-save v(sup) v(xsar.clk) v(xsar.valid) v(xsar.outp) v(xsar.outn) v(xsar.topp) v(xsar.topn) v(xsar.a2) v(xsar.hi3) v(xsar.lo3) v(xsar.ph2d) v(xsar.start_b) v(d3) v(d2) v(d1) v(d0) v(rdy) v(ph2) i(vsup) i(vrp) i(vrn) i(vcmsrc)
+save v(sup) v(d3) v(d2) v(d1) v(d0) v(rdy) v(ph2) i(vsup) i(vrp) i(vrn) i(vcmsrc)
 tran 50p 300n
 
 * convert three times
@@ -112,11 +112,11 @@ while k lt ncycles
   if code gt 8
     let bad_codes = bad_codes + 1
   end
-  let tdone = -1
-  meas tran tdone when v(rdy)=$&vmid rise=1 td=$&trise
-  if tdone gt trise
-    if tdone lt tend
-      let dn = (tdone - trise)*1e9
+  let tready = -1
+  meas tran tready when v(rdy)=$&vmid rise=1 td=$&trise
+  if tready gt trise
+    if tready lt tend
+      let dn = (tready - trise)*1e9
       if dn gt done_ns
         let done_ns = dn
       end
@@ -145,6 +145,5 @@ if unfinished lt ncycles
   echo done_ns = $&done_ns
 end
 echo power_uw = $&power_uw
-write sar_zero.raw v(xsar.clk) v(xsar.valid) v(xsar.outp) v(xsar.outn) v(xsar.topp) v(xsar.topn) v(xsar.a2) v(xsar.hi3) v(xsar.lo3) v(xsar.ph2d) v(xsar.start_b) v(d3) v(d2) v(d1) v(d0) v(rdy) v(ph2)
 .endc
 .end

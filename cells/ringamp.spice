@@ -6,25 +6,42 @@
 * 1.5 pF auto-zero cap, set by the kT/C budget
 XCCp sp gp sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 
-* first stage, self-biased LVT sized for the auto-zero at ss_cold
-XN1p ap gp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1p ap gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first stage, self-biased LVT
+* Short channel keeps its output pole above the loop crossover, and the gain of about 20 is enough
+* because the second stage is auto-zeroed as well.
+XN1p ap gp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1p ap gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* second stage, short channel for a low gain that keeps the loop stable
-XN2p bnp ap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2p bpp ap vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2p bpp bnp vssa sky130_fd_pr__res_high_po w=0.35 l=300
+* couple into the second stage, 32 fF against about 5 fF of gate
+XCDp ap dp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* output stage, long and weak to limit overshoot
-* Its header and footer open in reset, so the integrating capacitor keeps its charge.
-XN3p op bnp fp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3p op bpp hp vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4p fp ph2_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4p hp ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second stage, dead-zone resistor split at its midpoint
+XN2p bnp dp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2p bpp dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR2pa bpp mp vssa sky130_fd_pr__res_high_po w=0.35 l=10
+XR2pb mp bnp vssa sky130_fd_pr__res_high_po w=0.35 l=10
 
-* auto-zero in reset
+* output stage, weak-inversion rest bias
+* L = 0.3 raises the thresholds, so the stage rests in weak inversion and its pole dominates.
+XN3p op bnp fp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3p op bpp hp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cut the output stage off in reset
+* The integrating capacitor then keeps its charge while both gain stages auto-zero.
+XN4p fp ph2_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4p hp ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* auto-zero the first stage
 XN5p gp ph2 ap vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP5p gp ph2_b ap vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* auto-zero the second stage
+* Its gate is shorted to the resistor midpoint, so the output-stage gates rest at its own trip
+* point plus and minus I2 R/2 at every corner.
+XN9p dp ph2 mp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP9p dp ph2_b mp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* summing node to vcm in reset
 XN6p sp ph2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP6p sp ph2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -38,25 +55,42 @@ XP8p cp ph2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.
 * 1.5 pF auto-zero cap, set by the kT/C budget
 XCCn sn gn sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 
-* first stage, self-biased LVT sized for the auto-zero at ss_cold
-XN1n an gn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1n an gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first stage, self-biased LVT
+* Short channel keeps its output pole above the loop crossover, and the gain of about 20 is enough
+* because the second stage is auto-zeroed as well.
+XN1n an gn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1n an gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* second stage, short channel for a low gain that keeps the loop stable
-XN2n bnn an vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2n bpn an vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2n bpn bnn vssa sky130_fd_pr__res_high_po w=0.35 l=300
+* couple into the second stage, 32 fF against about 5 fF of gate
+XCDn an dn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* output stage, long and weak to limit overshoot
-* Its header and footer open in reset, so the integrating capacitor keeps its charge.
-XN3n on bnn fn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3n on bpn hn vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4n fn ph2_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4n hn ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second stage, dead-zone resistor split at its midpoint
+XN2n bnn dn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2n bpn dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR2na bpn mn vssa sky130_fd_pr__res_high_po w=0.35 l=10
+XR2nb mn bnn vssa sky130_fd_pr__res_high_po w=0.35 l=10
 
-* auto-zero in reset
+* output stage, weak-inversion rest bias
+* L = 0.3 raises the thresholds, so the stage rests in weak inversion and its pole dominates.
+XN3n on bnn fn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3n on bpn hn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cut the output stage off in reset
+* The integrating capacitor then keeps its charge while both gain stages auto-zero.
+XN4n fn ph2_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4n hn ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* auto-zero the first stage
 XN5n gn ph2 an vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP5n gn ph2_b an vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* auto-zero the second stage
+* Its gate is shorted to the resistor midpoint, so the output-stage gates rest at its own trip
+* point plus and minus I2 R/2 at every corner.
+XN9n dn ph2 mn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP9n dn ph2_b mn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* summing node to vcm in reset
 XN6n sn ph2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP6n sn ph2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -53,7 +53,8 @@ def test_positive_feedback_fails():
 def test_open_ringamp_moves_the_first_stage_gates():
     with open(CASE) as handle:
         blocks = netlist.subcircuits(handle.read())
-    text, gates = integ_loop.open_ringamp(blocks["ringamp"])
+    held = {"xccp": 0.06, "xccn": 0.07}
+    text, gates = integ_loop.open_ringamp(blocks["ringamp"], held)
     assert gates == {"sp": "gp", "sn": "gn"}
     lines = text.splitlines()
     assert lines[0].split()[1] == "ringamp_open"
@@ -62,7 +63,31 @@ def test_open_ringamp_moves_the_first_stage_gates():
     # The second stage keeps its own gate
     assert any(line.startswith("XN2p bp ap ") for line in lines)
     assert "lbreak0 gp gp_in 1e+09" in lines
-    assert "rholdci0 sp op 1e+12" in lines
+    assert "lintegrator0 sp op 1e+09" in lines
+    # Each auto-zero capacitor keeps its own phase-2 voltage
+    assert "vhold0 hold0 gp 0.06" in lines
+    assert "vhold1 hold1 gn 0.07" in lines
+
+
+def test_missing_phase2_voltage_fails():
+    with open(CASE) as handle:
+        blocks = netlist.subcircuits(handle.read())
+    with pytest.raises(integ_loop.LoopError, match="xccn"):
+        integ_loop.open_ringamp(blocks["ringamp"], {"xccp": 0.06})
+
+
+def test_holds_form_no_loop_and_keep_the_sides_apart():
+    groups = integ_loop.Groups()
+    groups.join("sp", "op")
+    groups.join("sn", "on")
+    groups.join("gp", "sp")
+    assert groups.same("gp", "op")
+    # A sense plate may join one side, but not bridge both
+    assert not groups.would_join("cp", "gp", ["op", "on"])
+    groups.join("cp", "gp")
+    assert groups.would_join("cp", "gn", ["op", "on"]) is False
+    groups.join("gn", "sn")
+    assert groups.would_join("cp", "gn", ["op", "on"])
 
 
 def test_integrator_without_amplifier_fails():
