@@ -54,7 +54,7 @@ cdv dv 0 10f
 
 .control
 set num_threads=1
-save v(dv) v(dout3) v(dout2) v(dout1) v(dout0) v(p3) v(rdy)
+save v(dv) v(dout3) v(dout2) v(dout1) v(dout0) v(p1) v(p3) v(rdy) v(vinp) v(vinn)
 + v(vdda_src) v(vddd_src) v(vrefp_src) v(vrefn_src) v(vcm_src)
 + i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
 + v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
@@ -73,7 +73,8 @@ echo "vddd_power_mw = $&vddd_power_mw"
 * waveforms for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(dv) v(dout3) v(dout2) v(dout1) v(dout0) v(p3) v(rdy)
+wrdata loop.dat v(dv) v(dout3) v(dout2) v(dout1) v(dout0) v(p1) v(p3) v(rdy)
++ v(vinp) v(vinn) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
 .endc
 
 .end

@@ -34,6 +34,7 @@ rp3b p3bs ph3_b 100
 * 0-29: a quarter step below and above each threshold, y alone on u, x1 or x2
 * 30-35: mid-code points, 36-45: near zero for the comparator offset
 bidx idx 0 v = floor((time + 30n)/100n)
+* give the simulator a breakpoint where each test point changes
 vmark mark 0 pulse(0 1 69.9n 0.2n 0.2n 49.8n 100n)
 bhalf half 0 v = floor(v(idx)/2)
 bodd odd 0 v = v(idx) - 2*v(half)
@@ -187,7 +188,7 @@ if low_mv lt high_mv
     if high_mv lt 999
       let offset_bracketed = 1
       let offset_mv = (low_mv + high_mv)/2
-      let offset_step_mv = high_mv - low_mv
+      let offset_resolution_mv = high_mv - low_mv
     end
   end
 end
@@ -201,7 +202,7 @@ end
 echo offset_bracketed = $&offset_bracketed
 if offset_bracketed eq 1
   echo offset_mv = $&offset_mv
-  echo offset_step_mv = $&offset_step_mv
+  echo offset_resolution_mv = $&offset_resolution_mv
 end
 .endc
 .end
