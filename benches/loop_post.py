@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, env_float, loop_codes, read_table,
+from measure import (MeasureError, env_float, loop_codes, quantizer_errors, read_table,
                      unfinished_conversions, window_mean_error)
 
 
@@ -23,6 +23,7 @@ def main():
         codes = loop_codes(table, vdd)
         mean, error = window_mean_error(codes, vin_fs)
         unfinished = unfinished_conversions(table, vdd)
+        wrong = quantizer_errors(table, vdd, codes)
     except MeasureError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1
@@ -31,6 +32,7 @@ def main():
     print(f"mean_fs = {mean:.6f}")
     print(f"err_fs = {error:.6f}")
     print(f"unfinished = {unfinished}")
+    print(f"quantizer_errors = {wrong}")
     return 0
 
 

@@ -143,3 +143,39 @@ def final_value(time, wave, span):
     if time[-1] - time[0] < span:
         raise MeasureError("the run is shorter than the averaging span")
     return float(np.mean(wave[time >= time[-1] - span]))
+
+
+def falling_edges(time, wave, threshold):
+    return rising_edges(time, -wave, -threshold)
+
+
+def ideal_code(y_fs):
+    """Code of a 16-level quantizer with thresholds at j x 2/15 FS, j = -7..7."""
+    return min(15, max(0, math.floor((15 * y_fs + 16) / 2)))
+
+
+def threshold_distance(y_fs):
+    """Distance of y from the nearest quantizer threshold, in quantizer steps of 2/15 FS."""
+    nearest = min(max(round(15 * y_fs / 2), -7), 7)
+    return abs(15 * y_fs / 2 - nearest)
+
+
+def quantizer_errors(table, vdd, codes, full_scale_volts=0.8, settle=1e-9, margin=0.25):
+    """Codes that differ from the ideal code of u + 2 x1 + x2 at the sampling instant, where
+    the sum lies more than margin steps from every threshold."""
+    time = column(table, "time")
+    differential = {name: column(table, f"v({path}p)") - column(table, f"v({path}n)")
+                    for name, path in (("u", "vin"), ("x1", "xcore.x1"), ("x2", "xcore.x2"))}
+    samples = falling_edges(time, column(table, "v(p1)"), vdd / 2)
+    captures = rising_edges(time, column(table, "v(p3)"), vdd / 2)
+    errors = 0
+    for capture, code in zip(captures, codes):
+        before = samples[samples < capture]
+        if len(before) == 0:
+            continue
+        at = before[-1] + settle
+        y = sum(weight * float(np.interp(at, time, differential[name]))
+                for name, weight in (("u", 1), ("x1", 2), ("x2", 1))) / full_scale_volts
+        if threshold_distance(y) > margin and code != ideal_code(y):
+            errors += 1
+    return errors

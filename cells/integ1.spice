@@ -418,6 +418,11 @@ XPBn14 bn14 ph1_b vinn vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3
 XRPn14 bn14 ud14 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRNn14 bn14 ub14 vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* output load, 2 pF a side
+* Without it the ring amplifier rings in phase 1 at ss_cold, and its margin at 85 C is 36 degrees.
+XCLp x1p vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCLn x1n vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 * wire load estimate
 CWtp tp vssa 15f
 CWtn tn vssa 15f

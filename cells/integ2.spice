@@ -32,11 +32,11 @@ XCIn sn x2n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XNRn sn irst x2n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRn sn irst_b x2n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output load, 1.57 pF a side
+* output load, 3.2 pF a side
 * The 0.5 pF capacitors alone leave the output pole far above the loop crossover, and the
-* common-mode loop in phase 1 kept 18 degrees of margin at tt. This load makes the pole dominant.
-XCLp x2p vssa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCLn x2n vssa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* common-mode loop in phase 1 kept 18 degrees of margin at tt. This load makes the pole dominant down to ss_cold at 85 C.
+XCLp x2p vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCLn x2n vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * wire load estimate
 CWx2p x2p vssa 10f

@@ -12,8 +12,9 @@ XCCp sp gp sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XN1p ap gp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1p ap gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* couple into the second stage, 32 fF against about 5 fF of gate
-XCDp ap dp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* couple into the second stage, 12.5 fF against about 5 fF of gate
+* The small coupling cap trims the loop gain, which holds the phase margin at 85 C.
+XCDp ap dp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * second stage, dead-zone resistor split at its midpoint
 XN2p bnp dp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,8 +62,9 @@ XCCn sn gn sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XN1n an gn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1n an gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* couple into the second stage, 32 fF against about 5 fF of gate
-XCDn an dn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* couple into the second stage, 12.5 fF against about 5 fF of gate
+* The small coupling cap trims the loop gain, which holds the phase margin at 85 C.
+XCDn an dn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * second stage, dead-zone resistor split at its midpoint
 XN2n bnn dn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -100,12 +102,12 @@ XP7n cn ph2 on vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 XN8n cn ph2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP8n cn ph2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* common-mode feedback, 100 fF into both first-stage gates
+* common-mode feedback, 60 fF into both first-stage gates
 * The sense plates are refreshed to vcm in reset, so the output common mode leaks back to vcm every cycle.
-XCMpp cp gp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCMpn cp gn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCMnp cn gp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCMnn cn gn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCMpp cp gp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCMpn cp gn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCMnp cn gp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCMnn cn gn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * wire load estimate
 CWsp sp vssa 10f

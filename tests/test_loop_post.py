@@ -10,31 +10,45 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from measure import (MeasureError, code_to_fs, loop_codes, read_table,  # noqa: E402
-                     rising_edges, unfinished_conversions, window_mean_error)
+from measure import (MeasureError, code_to_fs, ideal_code, loop_codes,  # noqa: E402
+                     quantizer_errors, read_table, rising_edges, threshold_distance,
+                     unfinished_conversions, window_mean_error)
 
 VDD = 1.8
 PERIOD = 100e-9
 STEP = 0.5e-9
 
 
-def waveforms(codes, ready=None, dout_lag=0.0):
-    """Controller outputs for a code sequence; dout changes dout_lag after dv rises."""
+def waveforms(codes, ready=None, dout_lag=0.0, inputs=None):
+    """Controller outputs for a code sequence; dout changes dout_lag after dv rises.
+    inputs gives (u, x1, x2) in FS for each sample, held from its phase 1 on."""
     ready = ready if ready is not None else [1] * len(codes)
+    inputs = inputs if inputs is not None else [(2 * code - 15) / 15 for code in codes]
     time = np.arange(0, (len(codes) + 1) * PERIOD, STEP)
     dv = np.zeros_like(time)
+    p1 = np.zeros_like(time)
     p3 = np.zeros_like(time)
     rdy = np.zeros_like(time)
     bits = {bit: np.zeros_like(time) for bit in range(4)}
+    held = {name: np.zeros_like(time) for name in ("u", "x1", "x2")}
     for index, code in enumerate(codes):
-        capture = index * PERIOD + 60e-9
+        start = index * PERIOD
+        capture = start + 60e-9
+        p1[(time >= start) & (time < start + 20e-9)] = VDD
         p3[(time >= capture) & (time < capture + 40e-9)] = VDD
         rdy[(time >= capture - 30e-9) & (time < capture + 10e-9)] = VDD * ready[index]
         dv[(time >= capture) & (time < capture + 20e-9)] = VDD
         for bit in range(4):
             bits[bit][time >= capture + dout_lag] = VDD * ((code >> bit) & 1)
-    return {"time": time, "v(dv)": dv, "v(p3)": p3, "v(rdy)": rdy,
-            **{f"v(dout{bit})": bits[bit] for bit in range(4)}}
+        sample = inputs[index] if isinstance(inputs[index], tuple) else (inputs[index], 0, 0)
+        for name, value in zip(("u", "x1", "x2"), sample):
+            held[name][time >= start] = value
+    table = {"time": time, "v(dv)": dv, "v(p1)": p1, "v(p3)": p3, "v(rdy)": rdy,
+             **{f"v(dout{bit})": bits[bit] for bit in range(4)}}
+    for name, path in (("u", "vin"), ("x1", "xcore.x1"), ("x2", "xcore.x2")):
+        table[f"v({path}p)"] = 0.9 + 0.4 * held[name]
+        table[f"v({path}n)"] = 0.9 - 0.4 * held[name]
+    return table
 
 
 def write_table(path, table):
@@ -133,9 +147,46 @@ def test_post_script_figures(tmp_path):
     assert float(figures["mean_fs"]) == pytest.approx(0.4, abs=1e-6)
     assert float(figures["err_fs"]) == pytest.approx(0.0, abs=1e-6)
     assert figures["unfinished"] == "0"
+    assert figures["quantizer_errors"] == "0"
 
 
 def test_post_script_fails_without_data(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def test_ideal_code_edges():
+    assert ideal_code(0.0) == 8
+    assert ideal_code(-1e-9) == 7
+    assert ideal_code(-1.0) == 0
+    assert ideal_code(1.0) == 15
+    assert ideal_code(2 / 15 + 1e-9) == 9
+    assert threshold_distance(1 / 15) == pytest.approx(0.5)
+    assert threshold_distance(2 / 15) == pytest.approx(0.0)
+
+
+def test_quantizer_matches_mid_code_inputs():
+    codes = [3, 8, 12, 15]
+    assert quantizer_errors(waveforms(codes), VDD, codes) == 0
+
+
+def test_quantizer_counts_a_wrong_code():
+    codes = [3, 8, 12, 15]
+    table = waveforms(codes)
+    assert quantizer_errors(table, VDD, [3, 9, 12, 15]) == 1
+
+
+def test_quantizer_weights_x1_twice():
+    # y = u + 2 x1 + x2 = 0 + 2 x 0.2 + 0.2 = 0.6 FS, code 12
+    table = waveforms([12], inputs=[(0.0, 0.2, 0.2)])
+    assert quantizer_errors(table, VDD, [12]) == 0
+    assert quantizer_errors(table, VDD, [11]) == 1
+
+
+def test_quantizer_ignores_codes_next_to_a_threshold():
+    # y a tenth of a step above the threshold between codes 9 and 10
+    y = 4 / 15 + 0.1 * 2 / 15
+    table = waveforms([9], inputs=[y])
+    assert quantizer_errors(table, VDD, [9]) == 0
+    assert quantizer_errors(table, VDD, [10]) == 0
