@@ -24,9 +24,12 @@ INJECT_FARAD = 1.0
 HOLD_HENRY = 1e9
 
 SETTLE = {"ph3": 0, "ph1": 0, "ph1e": 0, "ph2": 1, "irst": 1}
+# The amplifier also drives its output alone in the non-overlap gaps around phase 1, which the
+# locked row leaves out: that margin is printed apart as gap_pm_deg.
 PHASES = {
     "phase3": {"ph3": 1, "ph1": 0, "ph1e": 0, "ph2": 0, "irst": 0},
     "phase1": {"ph3": 0, "ph1": 1, "ph1e": 1, "ph2": 0, "irst": 0},
+    "gap": {"ph3": 0, "ph1": 0, "ph1e": 0, "ph2": 0, "irst": 0},
 }
 MODES = {"differential": -1, "common": 1}
 
@@ -308,7 +311,7 @@ def main():
         copy = with_open_amplifier(blocks[block], f"{block}_open")
 
         figures = {}
-        worst = None
+        worst = {}
         for phase_name, phases in PHASES.items():
             for mode in MODES:
                 label = f"{phase_name}_{mode}"
@@ -324,14 +327,16 @@ def main():
                 figures[f"{label}_pm_deg"] = lowest
                 figures[f"{label}_ugf_mhz"] = crossover / 1e6
                 figures[f"{label}_gain_db"] = dc_db
-                worst = lowest if worst is None else min(worst, lowest)
+                key = "gap" if phase_name == "gap" else "row"
+                worst[key] = min(worst.get(key, lowest), lowest)
     except (OSError, ValueError, LoopError, MeasureError, NetlistError) as error:
         print(f"integ_loop: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    print(f"pm_deg = {worst:.3f}")
+    print(f"pm_deg = {worst['row']:.3f}")
+    print(f"gap_pm_deg = {worst['gap']:.3f}")
     return 0
 
 

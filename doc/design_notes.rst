@@ -37,6 +37,61 @@ HVT output pfet at ss_cold
    350 mV off its rest point in phase 3 and left about 0.8 mV at the summing node. A standard
    pfet replaced it, although the plan called for high-Vt devices in stages 2 and 3.
 
+Second integrator without margin
+   The same amplifier in integ2 had 15 to 37 degrees of margin at tt, limited by the phase-1
+   common-mode loop, because integ2's 0.5 pF capacitors left the output pole above the
+   crossover. At ss_cold, -40 C, it rang and left x2 about 200 mV off. A MIM load on each of
+   x2p and x2n (3.2 pF) makes the output pole dominant.
+
+Common-mode ringing in phase 1 at ss_cold
+   At ss_cold, -40 C, the first integrator's amplifier kept ringing in common mode through
+   phase 1 (85 mV peak-to-peak at the summing nodes, stage 2 swinging rail to rail), while the
+   AC margin read 80 degrees there. A 2 pF MIM on each of x1p and x1n cut it to about 2 mV and
+   raised the margin at ss_cold, 85 C, from 36 to 52 degrees. Smaller coupling (12.5 fF) and
+   common-mode feedback (60 fF) capacitors raised it to 58 degrees.
+
+Rejected output-stage sizes
+   An LVT output pfet (0.42/0.7 um) balanced the output stage but dropped the margin at ss_cold,
+   -40 C, below zero, and with longer dead-zone resistors it slewed too slowly (x1 10 mV short
+   at 85 C). A wider standard pfet (2 or 3 um) raised the ss_cold, -40 C, step error to 3.7 to
+   5.4 mV. Dead-zone resistors of 7 um cut the margin at ss_cold, 85 C, to 35 to 42 degrees, and
+   13 um raised the tt, -40 C, step error to 2.1 mV.
+
+Step error at -40 C (open)
+   integ1_step still reads 1.86 mV at ss_cold, -40 C, and 2.57 mV at ff_hot, -40 C. Each 200 mV
+   step stops about 1 % short with about 0.5 mV left at the summing nodes, which is the dead zone
+   of the weak-inversion output stage at cold, and a further 0.8 mV is lost over phases 1 and 2.
+   The figure at ss_cold, -40 C, also moves by 1 to 2 mV with the simulator's step, because the
+   solver takes few points over the last nanoseconds of phase 3 there.
+
+SAR quantizer
+-------------
+
+Kick on the held bottom plates
+   Switching a group of units kicked the bottom plates held at VCM, and the next comparison came
+   0.3 ns later, which gave 18 wrong codes of 46 at tt. The VCM switches are now 1 um per unit
+   (0.5 ns at ss_cold) and an RC hold-off delays the comparator clock after each decision.
+
+Comparator restarting early
+   The comparator clock could restart before the next bit was armed. The hold-off and a capture
+   gated by "not yet decided" make a lost comparison repeat instead of setting a wrong bit.
+
+Ready line at ss_cold
+   rdy did not clear at ss_cold, because two series pfets lost to the 0.42/1 um keeper and the
+   node stalled at 0.45 V. The pfets are now 2 um wide and the keeper nfet is 2 um long.
+
+Capture load on the latch
+   At ff_hot four codes near full scale were wrong. The latch drove the capture stacks
+   directly, and their load depends on which bits are already set, which biased it by more than
+   13 mV. Two inverters now buffer the latch.
+
+Time step of the comparator decision
+   With a maximum step of 0.1 to 0.5 ns, or with the step left to the truncation-error control
+   at the default trtol of 7, ngspice resolved 19 to 32 of the 46 conversions of sar_levels
+   wrongly at tt, because the decisive differential signal is below the tolerance that the step
+   control keeps. The SAR decks use a 50 ps maximum step. With trtol = 1 the step control alone
+   gave no wrong code.
+
 Clock generator
 ---------------
 

@@ -90,14 +90,18 @@ cover is not built yet says so.
        rows, because the 64-code mean errs by at most 0.0083 FS.
      - Costs margin
      - The SAR reports rdy. A short SAR deck checks all 15 thresholds and the conversion time at
-       every corner and temperature end, and the loop post script counts unfinished conversions.
-     - Rows sar_code_errors, sar_done and loop_unfinished of the project's own configuration.
+       every corner and temperature end. The loop post script counts unfinished conversions, and
+       codes that differ from the ideal code of u + 2 x1 + x2 where that sum lies more than a
+       quarter step from every threshold.
+     - Rows sar_code_errors, sar_done and loop_unfinished of the project's own configuration, and
+       the loop's quantizer_errors figure.
    * - S3
      - No bench broke the common-mode feedback loop, which could ring while every differential
        row passes.
      - Costs margin
      - integ1_loop and integ2_loop also break the common-mode loop in phase 3 and phase 1 with
-       the CMFB connected, and pm_deg is the lowest of all margins.
+       the CMFB connected, and in the non-overlap gap where the amplifier drives its output with
+       no sampling load. pm_deg is the lowest of all margins.
      - Rows integ1_pm and integ2_pm.
    * - S4
      - An amplifier latched in a dead state at the end of the supply ramp stops changing when
