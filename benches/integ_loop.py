@@ -11,7 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, read_table
-from netlist import NetlistError, is_mos, join_instance, read_subcircuits, split_instance
+from netlist import (NetlistError, command_environment, is_mos, join_instance,
+                     read_subcircuits, split_instance)
 
 # The loop is opened at the ring amplifier's first-stage gates, which are only reachable inside
 # the netlist, so this bench rewrites a copy of it: the gates move to a new net that an ideal
@@ -280,12 +281,9 @@ def main():
         return 2
     block = sys.argv[1]
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"integ_loop: environment incomplete: {error}", file=sys.stderr)
+        header, netlist, folder, vdd = command_environment()
+    except NetlistError as error:
+        print(f"integ_loop: {error}", file=sys.stderr)
         return 1
 
     try:

@@ -8,8 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from netlist import (NetlistError, is_mos, parameter_map, read_subcircuits, spice_number,
-                     split_instance)
+from netlist import (NetlistError, command_environment, is_mos, parameter_map,
+                     read_subcircuits, spice_number, split_instance)
 
 BOLTZMANN = 1.380649e-23
 KELVIN_85C = 358.15
@@ -153,12 +153,9 @@ def run(header, netlist_path, folder, vdd):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"ktc: environment incomplete: {error}", file=sys.stderr)
+        header, netlist, folder, vdd = command_environment()
+    except NetlistError as error:
+        print(f"ktc: {error}", file=sys.stderr)
         return 1
     try:
         cs1, cc, gate = run(header, netlist, folder, vdd)

@@ -1,10 +1,20 @@
 # SPICE netlist reading for the command benches
 
+import os
 import re
 
 
 class NetlistError(Exception):
     pass
+
+
+def command_environment():
+    """Header, netlist, run folder and supply that sign-off gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ.get("SIGNOFF_DIR", "."), float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise NetlistError(f"environment incomplete: {error}") from error
 
 
 def logical_lines(text):

@@ -7,7 +7,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from netlist import NetlistError, is_mos, read_subcircuits, split_instance
+from netlist import (NetlistError, command_environment, is_mos, read_subcircuits,
+                     split_instance)
 
 PROBE_VOLTS = 1e-3
 SWEEP = (0.5, 1.3, 0.01)
@@ -63,12 +64,9 @@ def deck(header, devices, terminal, vdd):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"switch_ron: environment incomplete: {error}", file=sys.stderr)
+        header, netlist, folder, vdd = command_environment()
+    except NetlistError as error:
+        print(f"switch_ron: {error}", file=sys.stderr)
         return 1
 
     try:

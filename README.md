@@ -29,7 +29,55 @@ V = U + (1 - z^-1)^2 Q.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no block is drawn yet), from the
+`signoff run` of `make test` on this commit, at the worst corner and temperature of the row. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+85 C, low R and C); rows with temperature points run -40, 27 and 85 C at each corner.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| loop_typ | at most 0.015 FS | 0.0021 FS | tt | met |
+| loop_corners | at most 0.015 FS | 0.0021 FS | every corner | met |
+| power | at most 1.0 mW | 0.735 mW | tt | met |
+| integ1_step | at most 1.0 mV | 2.56 mV | ff_hot, -40 C | missed (1.86 mV at ss_cold, -40 C; met at the other seven points) |
+| integ1_pm | at least 45 deg | 58.0 deg | ss_cold, 85 C | met |
+| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.52 to +0.46 mV | tt | met |
+| ktc_margin | at least 6 dB | 6.46 dB | ff_hot | met |
+| integ2_pm | at least 45 deg | 55.6 deg | ss_cold, 85 C | met |
+| startup | at most 15 us | 9.88 us | ss_cold, -40 C | met |
+| model_sndr, model_dwa, agreement | | | | not built (the model) |
+| model_sndr_86, model_sfdr_90 (stretch) | | | | not built (the model) |
+| ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | | | not built (the controller's bench and flow) |
+
+The project's own rows guard cases that the locked rows could miss:
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | met |
+| loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | met |
+| sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | met |
+| sar_done (slowest search from the rise of phase 2) | at most 30 ns | 16.8 ns | ss_cold, -40 C | met |
+| integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 36.6 deg | ss_cold, 85 C | missed |
+| integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 50.4 deg | ss_cold, 85 C | met |
+
+Every row that is missed or not built stands in `signoff/pending` with its reason, so the
+verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`. The power at tt is drawn from VDDA and the three
+reference pins. Beside it, VDDD draws 0.40 uW in the loop run, which is only clkgen's input
+receivers, because the co-simulated controller draws no current.
+
+Two decks that are no rows give figures of the design review (schematic, `signoff sim` at
+ss_cold):
+
+| Deck | Figure | Value | Plan |
+|---|---|---|---|
+| switch_ron | Cs1 top-plate switch, worst over 0.5 to 1.3 V | 489 ohm | at most 500 ohm |
+| switch_ron | unit bottom-plate switch, worst over 0.5 to 1.3 V | 2.76 kohm | at most 3 kohm |
+| sar_zero | code for a zero input on all three inputs | 7 | a neighbour of mid-scale |
+| sar_zero | search time from the rise of phase 2 | 19.5 ns | at most 30 ns |
+
+Run time: CI_TIME. One loop run (96 cycles after a 0.5 us reset) takes about 25 minutes of one
+core at tt (25.3 CPU minutes), five times the plan's 5 minutes. That miss stands in
+`signoff/pending`.
 
 ## Running it
 
