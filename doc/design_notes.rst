@@ -125,5 +125,11 @@ Loops of holding sources
 Loop run time and time reversal in the co-simulation
    With a print step of 0.2 ns the loop deck's maximum internal step was 0.2 ns, and Icarus
    reported a time reversal each time ngspice rejected the step that held a clock edge. The print
-   step is now 5 ns, which lets the step control choose, and no reversal was reported in a
-   1.5 us run at tt.
+   step is now 5 ns, which lets the step control choose, and the three schematic loop runs (tt,
+   ss_cold, ff_hot) reported no reversal and no error. A run still takes about 25 CPU minutes
+   at tt, about 800 time points a sample at about 20 ms each for some 800 transistors, five times
+   the plan's 5 minutes. Tighter truncation control (trtol of 1 or 2) left the number of points
+   of a 1.5 us loop run unchanged, and forcing 50 ps steps through the SAR search (which the SAR
+   decks need) added half or more to the run time, so the loop runs at the default step control.
+   Its post script checks every code against u + 2 x1 + x2 sampled at the same instant, and no
+   code away from a threshold was wrong at any corner.

@@ -95,3 +95,4 @@ def test_integrator_without_amplifier_fails():
         blocks = netlist.subcircuits(handle.read())
     with pytest.raises(integ_loop.LoopError, match="0 ring amplifiers"):
         integ_loop.with_open_amplifier(blocks["integ1"], "integ1_open")
+

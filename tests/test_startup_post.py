@@ -66,3 +66,16 @@ def test_missing_column_fails():
     del columns["v(xint2s.xra.an)"]
     with pytest.raises(MeasureError):
         figures(columns)
+
+
+def test_worst_amplifier_in_either_order():
+    # One amplifier settles at 9 us, the other never: the figure is the worse, either way round.
+    good = ramp_to(80e-6, 9e-6)
+    dead = ramp_to(1e-9, 9e-6)
+    for first, second in ((good, dead), (dead, good)):
+        columns = table(good, 80e-6, ramp_to(0.9, 9e-6), 0.9)
+        columns["i(vdd1r)"] = -first
+        columns["i(vdd2r)"] = -second
+        results = figures(columns)
+        assert results["settle_us"] == pytest.approx(17, abs=0.01)
+        assert min(results["ra1_settle_us"], results["ra2_settle_us"]) < 10

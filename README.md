@@ -58,7 +58,7 @@ The project's own rows guard cases that the locked rows could miss:
 | sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | met |
 | sar_done (slowest search from the rise of phase 2) | at most 30 ns | 16.8 ns | ss_cold, -40 C | met |
 | integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 36.6 deg | ss_cold, 85 C | missed |
-| integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 50.4 deg | ss_cold, 85 C | met |
+| integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 50.9 deg | ss_cold, 85 C | met |
 
 Every row that is missed or not built stands in `signoff/pending` with its reason, so the
 verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`. The power at tt is drawn from VDDA and the three
@@ -75,9 +75,12 @@ ss_cold):
 | sar_zero | code for a zero input on all three inputs | 7 | a neighbour of mid-scale |
 | sar_zero | search time from the rise of phase 2 | 19.5 ns | at most 30 ns |
 
-Run time: CI_TIME. One loop run (96 cycles after a 0.5 us reset) takes about 25 minutes of one
-core at tt (25.3 CPU minutes), five times the plan's 5 minutes. That miss stands in
-`signoff/pending`.
+Run time: the whole of `.ci/run` took 27.5 minutes on 8 cores (126 CPU minutes), within the
+plan's 30 minutes. Its `signoff run` took 27.4 minutes, set by the three loop runs, which took
+24.2 (tt), 27.4 (ss_cold) and 25.3 (ff_hot) minutes of one core each. A loop run (96 cycles
+after a 0.5 us reset) alone at tt took 25.3 CPU minutes, five times the plan's 5 minutes. That
+miss stands in `signoff/pending`. On a 2-core machine the same CI should take about 65 minutes
+(126 CPU minutes on two cores, an estimate that was not run).
 
 ## Running it
 
@@ -111,6 +114,6 @@ co-simulation image first. You can run one bench at one corner with
 | `tests/` | Unit tests of the measurement code, with their input cases in `tests/cases/` |
 | `doc/` | The design review, the design notes |
 
-The blocks are documented in `doc/`. The design review (`doc/design_review.rst`) lists every
-finding against the plan with the test or run that covers it, and `doc/design_notes.rst` keeps
-each design failure met while building, with its cause and fix.
+The design review (`doc/design_review.rst`) lists every finding against the plan with the test
+or run that covers it, and the design notes (`doc/design_notes.rst`) keep each design failure
+met while building, with its cause and fix. The datasheet is not written yet.
