@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, read_table
-from netlist import (NetlistError, command_environment, is_mos, join_instance,
-                     read_subcircuits, split_instance)
+from netlist import (NetlistError, auto_zero_gates, command_environment, is_mos,
+                     join_instance, read_subcircuits, split_instance)
 
 # The loop is opened at the ring amplifier's first-stage gates, which are only reachable inside
 # the netlist, so this bench rewrites a copy of it: the gates move to a new net that an ideal
@@ -61,22 +61,6 @@ class Groups:
         """True if joining would put two of the given nets in one group."""
         roots = {self.find(net) for net in nets}
         return self.find(first) in roots and self.find(second) in roots
-
-
-def auto_zero_gates(block):
-    """Map each summing-node port to the net on the far plate of its auto-zero capacitor."""
-    summing = block["ports"][:2]
-    gates = {}
-    for line in block["lines"]:
-        name, nodes, model, parameters = split_instance(line)
-        if name.lower().startswith("xcc") and "mim" in model:
-            lowered = [node.lower() for node in nodes]
-            for port in summing:
-                if port in lowered:
-                    gates[port] = [node for node in lowered if node != port][0]
-    if sorted(gates) != sorted(summing):
-        raise LoopError("the ring amplifier has no auto-zero capacitor on each summing node")
-    return gates
 
 
 def capacitors(block):

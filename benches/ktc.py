@@ -8,8 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from netlist import (NetlistError, command_environment, is_mos, parameter_map,
-                     read_subcircuits, spice_number, split_instance)
+from netlist import (NetlistError, auto_zero_gates, command_environment, is_mos,
+                     parameter_map, read_subcircuits, spice_number, split_instance)
 
 BOLTZMANN = 1.380649e-23
 KELVIN_85C = 358.15
@@ -68,16 +68,6 @@ def gate_devices(block, node):
     return devices
 
 
-def inner_plate(block, prefix, port):
-    """The terminal of the prefix capacitors that is not the given port."""
-    for line in block["lines"]:
-        if line.lower().startswith(prefix):
-            name, nodes, model, parameters = instance(line)
-            if port in nodes:
-                return [node for node in nodes if node != port][0]
-    raise KtcError(f"no {prefix} capacitor on {port}")
-
-
 def deck(header, sizes, gate_lines, vdd):
     """Measure each MIM size and the diode-connected first stage's gate node."""
     lines = ["* kT/C capacitances", f".include {header}"]
@@ -122,7 +112,7 @@ def run(header, netlist_path, folder, vdd):
         if not sides["p"] or len(sides["p"]) != len(sides["n"]):
             raise KtcError(f"{label} has {len(sides['p'])} p and {len(sides['n'])} n units")
     summing_port = blocks["ringamp"]["ports"][0]
-    gate_node = inner_plate(blocks["ringamp"], "xcc", summing_port)
+    gate_node = auto_zero_gates(blocks["ringamp"])[summing_port]
     stage = gate_devices(blocks["ringamp"], gate_node)
     if not stage:
         raise KtcError(f"no device has its gate on {gate_node}")

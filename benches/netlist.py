@@ -69,6 +69,22 @@ def split_instance(line):
     return words[0], positional[:-1], positional[-1], parameters
 
 
+def auto_zero_gates(block):
+    """Map each summing-node port to the net on the far plate of its auto-zero capacitor."""
+    summing = block["ports"][:2]
+    gates = {}
+    for line in block["lines"]:
+        name, nodes, model, parameters = split_instance(line)
+        if name.lower().startswith("xcc") and "mim" in model:
+            lowered = [node.lower() for node in nodes]
+            for port in summing:
+                if port in lowered:
+                    gates[port] = [node for node in lowered if node != port][0]
+    if sorted(gates) != sorted(summing):
+        raise NetlistError("the ring amplifier has no auto-zero capacitor on each summing node")
+    return gates
+
+
 def join_instance(name, nodes, model, parameters):
     return " ".join([name] + nodes + [model] + parameters)
 

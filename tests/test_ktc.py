@@ -40,7 +40,7 @@ def test_parse_case():
     sampling = ktc.mim_sizes(blocks["integ1"], "xcs")
     assert sampling == {"p": [(8.2, 8.2), (8.2, 8.2)], "n": [(8.2, 8.2), (8.2, 8.2)]}
     assert ktc.mim_sizes(blocks["ringamp"], "xcc")["p"] == [(27.3, 27.3)]
-    assert ktc.inner_plate(blocks["ringamp"], "xcc", "sp") == "gp"
+    assert netlist.auto_zero_gates(blocks["ringamp"]) == {"sp": "gp", "sn": "gn"}
     gates = ktc.gate_devices(blocks["ringamp"], "gp")
     assert sorted(device[0] for device in gates) == ["xn1p", "xp1p"]
     assert gates[1][3]["ad"] == "0.58"
