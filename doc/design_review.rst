@@ -101,8 +101,10 @@ cover is not built yet says so.
      - Costs margin
      - integ1_loop and integ2_loop also break the common-mode loop in phase 3 and phase 1 with
        the CMFB connected, and in the non-overlap gap where the amplifier drives its output with
-       no sampling load. pm_deg is the lowest of all margins.
-     - Rows integ1_pm and integ2_pm.
+       no sampling load. pm_deg is the lowest margin of phases 3 and 1, as the rows define it,
+       and gap_pm_deg the lowest in the gap.
+     - Rows integ1_pm and integ2_pm, and the project's own rows integ1_gap_pm and integ2_gap_pm.
+       integ1_gap_pm is missed at ss_cold, 85 C (36.6 degrees), and stands in signoff/pending.
    * - S4
      - An amplifier latched in a dead state at the end of the supply ramp stops changing when
        the ramp ends, so its settling time reads about 10 us and passes.

@@ -30,7 +30,7 @@ V = U + (1 - z^-1)^2 Q.
 ## Results
 
 Every figure below comes from the schematic netlists (no block is drawn yet), from the
-`signoff run` of `make test` on this commit, at the worst corner and temperature of the row. The
+`signoff run` of `make test` in CI, at the worst corner and temperature of the row. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 85 C, low R and C); rows with temperature points run -40, 27 and 85 C at each corner.
 
@@ -75,12 +75,12 @@ ss_cold):
 | sar_zero | code for a zero input on all three inputs | 7 | a neighbour of mid-scale |
 | sar_zero | search time from the rise of phase 2 | 19.5 ns | at most 30 ns |
 
-Run time: the whole of `.ci/run` took 27.5 minutes on 8 cores (126 CPU minutes), within the
-plan's 30 minutes. Its `signoff run` took 27.4 minutes, set by the three loop runs, which took
-24.2 (tt), 27.4 (ss_cold) and 25.3 (ff_hot) minutes of one core each. A loop run (96 cycles
-after a 0.5 us reset) alone at tt took 25.3 CPU minutes, five times the plan's 5 minutes. That
-miss stands in `signoff/pending`. On a 2-core machine the same CI should take about 65 minutes
-(126 CPU minutes on two cores, an estimate that was not run).
+Run time: the whole of `.ci/run` took 26.5 minutes on 8 cores (120 CPU minutes), within the
+plan's 30 minutes. Its `signoff run` took 26.4 minutes, set by the three loop runs, which took
+26.3 (tt), 26.4 (ss_cold) and 23.0 (ff_hot) minutes of one core each while the other benches ran
+beside them. A loop run (96 cycles after a 0.5 us reset) alone at tt took 25.3 CPU minutes, five
+times the plan's 5 minutes. That miss stands in `signoff/pending`. On a 2-core machine the same
+CI should take about 60 minutes (120 CPU minutes on two cores, an estimate that was not run).
 
 ## Running it
 
