@@ -5,16 +5,20 @@
 XRA sp sn x1p x1n vcm ph2 ph2_b vdda vssa ringamp
 
 * p side top plates
+* LVT, because the plates sit at vcm. The vcm switch is sized for at most 0.5 kohm at ss_cold
+* (489 ohm measured); the summing-node switch carries only the phase-3 charge.
 XNTp tp ph1e vcm vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPTp tp ph1e_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XNSp tp ph3 sp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPSp tp ph3_b sp vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * p side reset
+* small, because it only clears Ci1 during the long reset hold
 XNRp sp irst x1p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRp sp irst_b x1p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * p side integrating capacitor
+* 15 units of 140 fF, equal to Cs1 for unity gain
 XCIp0 sp x1p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XCIp1 sp x1p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XCIp2 sp x1p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
@@ -32,16 +36,20 @@ XCIp13 sp x1p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XCIp14 sp x1p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * n side top plates
+* LVT, because the plates sit at vcm. The vcm switch is sized for at most 0.5 kohm at ss_cold
+* (489 ohm measured); the summing-node switch carries only the phase-3 charge.
 XNTn tn ph1e vcm vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPTn tn ph1e_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XNSn tn ph3 sn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPSn tn ph3_b sn vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * n side reset
+* small, because it only clears Ci1 during the long reset hold
 XNRn sn irst x1n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRn sn irst_b x1n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * n side integrating capacitor
+* 15 units of 140 fF, equal to Cs1 for unity gain
 XCIn0 sn x1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XCIn1 sn x1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XCIn2 sn x1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
@@ -58,6 +66,11 @@ XCIn12 sn x1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XCIn13 sn x1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XCIn14 sn x1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
+* DAC units, all alike
+* Gate devices are near minimum, because each drives only its unit's two reference switches.
+* Cs1 unit 8.2 um square: 140 fF, 2.1 pF a side, set by the kT/C budget.
+* Input gate LVT 3.5/0.15 and 12/0.35: at most 3 kohm at ss_cold over 0.5 to 1.3 V.
+* Reference switches: LVT pfet 2/0.35 to vrefp (1.3 V), LVT nfet 1/0.15 to vrefn (0.5 V).
 * unit 0
 XGA0 ua0 ph3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGB0 ua0 sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

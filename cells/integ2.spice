@@ -4,6 +4,11 @@
 
 XRA sp sn x2p x2n vcm ph2 ph2_b vdda vssa ringamp
 
+* Cs2 and Ci2 15.66 um square: 0.5 pF, whose noise is shaped by the first integrator.
+* Input and vcm gates LVT 3.5/0.15 and 12/0.35 as in the first integrator, because both
+* terminals sit near vcm. Top-plate and summing gates 4/13 for the smaller capacitor.
+* Reset gate small, because it only clears Ci2 during the long reset hold.
+
 * p side
 XCSp tp bp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XNBp bp ph1 x1p vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
