@@ -218,7 +218,7 @@ def analysis(gates, mode):
 
 
 def margins(frequency, loop):
-    """Phase margin at every 0 dB crossing, and the lowest of them."""
+    """Phase margin at every 0 dB crossing, and the loop gain in dB at the first frequency."""
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if magnitude[0] <= 1:
