@@ -52,6 +52,12 @@ cdout1 dout1 0 10f
 cdout0 dout0 0 10f
 cdv dv 0 10f
 
+* KLU and device bypass cut a run by a third (1288 s against 1879 s at tt on one 2.0 GHz core).
+* Both runs had no unfinished search and no code off u + 2 x1 + x2 away from a threshold; the
+* trajectories differ, as any change of rounding moves a chaotic loop. The XSPICE devices hold
+* trtol at 1, which the SAR search needs.
+.option klu bypass=1
+
 .control
 set num_threads=1
 save v(dv) v(dout3) v(dout2) v(dout1) v(dout0) v(p1) v(p3) v(rdy) v(vinp) v(vinn)

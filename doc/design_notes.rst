@@ -126,10 +126,25 @@ Loop run time and time reversal in the co-simulation
    With a print step of 0.2 ns the loop deck's maximum internal step was 0.2 ns, and Icarus
    reported a time reversal each time ngspice rejected the step that held a clock edge. The print
    step is now 5 ns, which lets the step control choose, and the three schematic loop runs (tt,
-   ss_cold, ff_hot) reported no reversal and no error. A run still takes about 25 CPU minutes
-   at tt, about 800 time points a sample at about 20 ms each for some 800 transistors, five times
-   the plan's 5 minutes. Tighter truncation control (trtol of 1 or 2) left the number of points
-   of a 1.5 us loop run unchanged, and forcing 50 ps steps through the SAR search (which the SAR
-   decks need) added half or more to the run time, so the loop runs at the default step control.
-   Its post script checks every code against u + 2 x1 + x2 sampled at the same instant, and no
-   code away from a threshold was wrong at any corner.
+   ss_cold, ff_hot) reported no reversal and no error. A run took about 25 CPU minutes at tt on
+   the first build machine, about 800 time points a sample at about 20 ms each for some 800
+   transistors, five times the plan's 5 minutes. ngspice holds trtol at 1 wherever XSPICE
+   devices are present (its option xtrtol sets another value), and trtol of 2, 4 or 7 cut the
+   points of a 2.5 us run by 27, 47 and 60 %; the loop keeps 1, because the SAR decks showed
+   that larger values change the comparator's decisions on small inputs (Time step of the
+   comparator decision, and the next note). Forcing 50 ps steps through the SAR search added half or more to the run time. Its
+   post script checks every code against u + 2 x1 + x2 sampled at the same instant, and no code
+   away from a threshold was wrong at any corner.
+
+Bench time-outs on a slower machine
+   On a machine with 2.0 GHz cores, CI failed: the three loop runs had not finished after their
+   45 minutes, and all nine sar_levels runs had not finished after their 5 minutes (about 6
+   minutes each alone at tt, 50 ps steps through 46 searches). On that machine a loop run alone
+   at tt took 31.3 minutes (1879 s). Device evaluation takes two thirds of a run and the matrix
+   factorisation a fifth. The loop deck now uses KLU and device bypass, which took the tt run to
+   21.5 minutes (1288 s) with no unfinished search and no wrong code; the time-outs are 60
+   minutes for the loop and 15 for sar_levels. KLU was tried in the SAR deck too and is not used
+   there: with 50 ps steps it stalled the run in steps of a few picoseconds at the first searches,
+   and with trtol = 1 and 0.2 ns it stopped with a time step too small. trtol = 2 with 0.2 ns
+   halved the SAR deck's time with the same codes at tt, ss_cold -40 C and ff_hot 85 C, but it
+   moved the near-zero decisions of the offset points at ff_hot 85 C, so the deck keeps 50 ps.
