@@ -137,14 +137,16 @@ Loop run time and time reversal in the co-simulation
    away from a threshold was wrong at any corner.
 
 Bench time-outs on a slower machine
-   On a machine with 2.0 GHz cores, CI failed: the three loop runs had not finished after their
-   45 minutes, and all nine sar_levels runs had not finished after their 5 minutes (about 6
-   minutes each alone at tt, 50 ps steps through 46 searches). On that machine a loop run alone
-   at tt took 31.3 minutes (1879 s). Device evaluation takes two thirds of a run and the matrix
-   factorisation a fifth. The loop deck now uses KLU and device bypass, which took the tt run to
-   21.5 minutes (1288 s) with no unfinished search and no wrong code; the time-outs are 60
-   minutes for the loop and 15 for sar_levels. KLU was tried in the SAR deck too and is not used
-   there: with 50 ps steps it stalled the run in steps of a few picoseconds at the first searches,
-   and with trtol = 1 and 0.2 ns it stopped with a time step too small. trtol = 2 with 0.2 ns
-   halved the SAR deck's time with the same codes at tt, ss_cold -40 C and ff_hot 85 C, but it
-   moved the near-zero decisions of the offset points at ff_hot 85 C, so the deck keeps 50 ps.
+   On a machine with 2.0 GHz cores, CI failed: the three loop runs had not finished after their 45
+   minutes, and all nine sar_levels runs had not finished after their 5 minutes (352 s at tt
+   beside other runs, with 50 ps steps through 46 searches). On that machine a loop run at tt
+   beside five other runs took 31.3 minutes (1879 s); device evaluation took two thirds of it and
+   the matrix factorisation a fifth. The loop deck now uses KLU and device bypass, which took the
+   tt run to 21.5 minutes (1288 s), and the ss_cold and ff_hot runs to 25.4 and 23.0 minutes, with
+   no unfinished search and no wrong code. The time-outs are now 60 minutes for the loop and 15
+   for sar_levels, which took up to 7.9 minutes a run in CI. KLU was tried in the SAR deck too and
+   is not used there: with 50 ps steps it stalled the run in steps of a few picoseconds at the
+   first searches, and with trtol = 1 and 0.2 ns it stopped with a time step too small. trtol = 2
+   with 0.2 ns halved the SAR deck's time with the same codes at tt, ss_cold -40 C and ff_hot 85
+   C, but it moved the near-zero decisions of the offset points at ff_hot 85 C, so the deck keeps
+   50 ps.

@@ -36,8 +36,8 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_h
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| loop_typ | at most 0.015 FS | 0.0021 FS | tt | met |
-| loop_corners | at most 0.015 FS | 0.0021 FS | every corner | met |
+| loop_typ | at most 0.015 FS | 0.0000 FS | tt | met |
+| loop_corners | at most 0.015 FS | 0.0021 FS | ff_hot (0.0000 at tt and ss_cold) | met |
 | power | at most 1.0 mW | 0.735 mW | tt | met |
 | integ1_step | at most 1.0 mV | 2.56 mV | ff_hot, -40 C | missed (1.86 mV at ss_cold, -40 C; met at the other seven points) |
 | integ1_pm | at least 45 deg | 58.0 deg | ss_cold, 85 C | met |
@@ -75,12 +75,16 @@ ss_cold):
 | sar_zero | code for a zero input on all three inputs | 7 | a neighbour of mid-scale |
 | sar_zero | search time from the rise of phase 2 | 19.5 ns | at most 30 ns |
 
-Run time: the whole of `.ci/run` took 26.5 minutes on 8 cores (120 CPU minutes), within the
-plan's 30 minutes. Its `signoff run` took 26.4 minutes, set by the three loop runs, which took
-26.3 (tt), 26.4 (ss_cold) and 23.0 (ff_hot) minutes of one core each while the other benches ran
-beside them. A loop run (96 cycles after a 0.5 us reset) alone at tt took 25.3 CPU minutes, five
-times the plan's 5 minutes. That miss stands in `signoff/pending`. On a 2-core machine the same
-CI should take about 60 minutes (120 CPU minutes on two cores, an estimate that was not run).
+Run time, on a machine of 8 cores at 2.0 GHz: the whole of `.ci/run` took 29.9 minutes (1793 s),
+just within the plan's 30 minutes. Its `signoff run` took 29.7 minutes, set by the three loop
+runs, which took 28.0 (tt), 29.7 (ss_cold) and 27.2 (ff_hot) minutes of one core each while the
+other benches ran beside them. The benches' run times add up to about 200 minutes (loop 85,
+sar_levels 67, startup 16, integ1_step 16, the rest 19). A loop run (96 cycles after a 0.5 us
+reset) at tt took 21.5 CPU minutes (1288 s) on that machine beside five other runs, four times
+the plan's 5 minutes. That miss stands in `signoff/pending`. On a 2-core machine the same CI
+should take some 100 minutes, an estimate that was not run. The loop deck runs with KLU and
+device bypass, and the time-outs are 60 minutes for the loop and 15 for the SAR deck (which
+took up to 7.9 minutes a run in CI); the design notes give the reasons and the figures.
 
 ## Running it
 
