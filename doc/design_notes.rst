@@ -128,13 +128,13 @@ Loop run time and time reversal in the co-simulation
    step is now 5 ns, which lets the step control choose, and the three schematic loop runs (tt,
    ss_cold, ff_hot) reported no reversal and no error. A run took about 25 CPU minutes at tt on
    the first build machine, about 800 time points a sample at about 20 ms each for some 800
-   transistors, five times the plan's 5 minutes. ngspice holds trtol at 1 wherever XSPICE
-   devices are present (its option xtrtol sets another value), and trtol of 2, 4 or 7 cut the
-   points of a 2.5 us run by 27, 47 and 60 %; the loop keeps 1, because the SAR decks showed
-   that larger values change the comparator's decisions on small inputs (Time step of the
-   comparator decision, and the next note). Forcing 50 ps steps through the SAR search added half or more to the run time. Its
-   post script checks every code against u + 2 x1 + x2 sampled at the same instant, and no code
-   away from a threshold was wrong at any corner.
+   transistors, five times the plan's 5 minutes. ngspice holds trtol at 1 wherever XSPICE devices
+   are present (its option xtrtol sets another value), and trtol of 2, 4 or 7 cut the points of a
+   2.5 us run by 27, 47 and 60 %; the loop keeps 1, because the SAR decks showed that larger
+   values change the comparator's decisions on small inputs (Time step of the comparator decision,
+   and the next note). Forcing 50 ps steps through the SAR search added half or more to the run
+   time. Its post script checks every code against u + 2 x1 + x2 sampled at the same instant, and
+   no code away from a threshold was wrong at any corner.
 
 Bench time-outs on a slower machine
    On a machine with 2.0 GHz cores, CI failed: the three loop runs had not finished after their 45
