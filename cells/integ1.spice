@@ -2,7 +2,7 @@
 
 .subckt integ1 vinp vinn vrefp vrefn vcm x1p x1n ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 vdda vssa
 
-XRA sp sn x1p x1n vcm ph2 ph2_b vdda vssa ringamp
+XRA sp sn x1p x1n gp gn vcm ph1 ph1_b ph2 ph2_b ph3 ph3_b vdda vssa ringamp
 
 * p side top plates
 * LVT, because the plates sit at vcm. The vcm switch is sized for at most 0.5 kohm at ss_cold
@@ -435,22 +435,5 @@ XRNn14 bn14 ub14 vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.
 * Without it the ring amplifier rings in phase 1 at ss_cold, and its margin at 85 C is 36 degrees.
 XCLp x1p vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCLn x1n vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-
-* wire load estimate
-CWtp tp vssa 15f
-CWtn tn vssa 15f
-CWsp sp vssa 10f
-CWsn sn vssa 10f
-CWx1p x1p vssa 20f
-CWx1n x1n vssa 20f
-CWvinp vinp vssa 15f
-CWvinn vinn vssa 15f
-CWvrefp vrefp vssa 20f
-CWvrefn vrefn vssa 20f
-CWvcm vcm vssa 20f
-CWph1 ph1 vssa 30f
-CWph1_b ph1_b vssa 30f
-CWph3 ph3 vssa 30f
-CWph3_b ph3_b vssa 30f
 
 .ends integ1

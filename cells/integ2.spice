@@ -2,7 +2,7 @@
 
 .subckt integ2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vdda vssa
 
-XRA sp sn x2p x2n vcm ph2 ph2_b vdda vssa ringamp
+XRA sp sn x2p x2n gp gn vcm ph1 ph1_b ph2 ph2_b ph3 ph3_b vdda vssa ringamp
 
 * Cs2 and Ci2 15.66 um square: 0.5 pF, whose noise is shaped by the first integrator.
 * Input and vcm gates LVT 3.5/0.15 and 12/0.35 as in the first integrator, because both
@@ -48,5 +48,15 @@ CWx2p x2p vssa 10f
 CWx2n x2n vssa 10f
 CWsp sp vssa 5f
 CWsn sn vssa 5f
+
+* wire load estimate inside the ring amplifier
+* They sit here because the ring amplifier cell holds none, so that the drawn integ1 holds no
+* ideal element. Its gate nets are ports for them.
+CWRsp sp vssa 10f
+CWRsn sn vssa 10f
+CWRgp gp vssa 3f
+CWRgn gn vssa 3f
+CWRop x2p vssa 10f
+CWRon x2n vssa 10f
 
 .ends integ2

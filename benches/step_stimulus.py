@@ -1,0 +1,273 @@
+# Step deck writer
+
+import argparse
+import os
+import sys
+
+PERIOD = 100e-9
+# phase 1 of cycle k rises at FIRST_PHASE1 + k PERIOD; the integrators leave reset before cycle 0
+FIRST_PHASE1 = 200.5e-9
+INPUT_LEAD = 60.2e-9
+SELECT_LAG = 39.8e-9
+EDGE = 0.3e-9
+# sample instants from the rise of phase 1: end of phase 1 (before ph1e falls), end of
+# phase 2 (before ph2 falls), end of phase 3 (before ph3 falls)
+PHASE1_END = 17.9e-9
+PHASE2_END = 58.7e-9
+PHASE3_END = 98.4e-9
+VCM = 0.9
+VREF_SPAN = 0.8
+UNITS = 15
+SIZES_MV = (10, 25, 50, 100, 150, 215)
+LOCKED_MV = 200
+# x2 steps are the x1 that integ2 samples, which stays within +-150 mV in the loop
+INTEG2_LOCKED_MV = 100
+INTEG2_SIZES_MV = (10, 25, 50, 100, 150)
+# Halving it to 0.1 ns moved integ1_step.err_mv by 0.002 mV, and no entry of the loss table by
+# more than 0.015 mV, at ss_cold, -40 C; 0.5 ns read the small steps' losses up to 0.03 mV off.
+MAX_STEP = "0.2n"
+DECKS = {"integ1": "integ1_step.sp", "integ2": "integ2_step.sp"}
+
+
+def dac_level(code):
+    """Differential DAC level of a code, as the integrator subtracts it."""
+    return VREF_SPAN * (2 * code - UNITS) / UNITS
+
+
+def schedule(locked_mv=LOCKED_MV, sizes_mv=SIZES_MV):
+    """(label, step in V) for every cycle; the label names the cycle's entry, '-' none."""
+    cycles = []
+
+    # locked figure: alternate about zero, each step from a settled opposite one
+    step = locked_mv / 1000
+    cycles.append(("-", -step / 2))
+    for sign in (1, -1, 1):
+        cycles.append(("err", sign * step))
+    cycles.append(("-", -step / 2))
+
+    # loss table: three equal steps of each sign about zero, the blocks in turn
+    # starting low and high so that x2 downstream stays within its range
+    level = 0.0
+    for index, size_mv in enumerate(sizes_mv):
+        size = size_mv / 1000
+        first = 1 if index % 2 == 0 else -1
+        cycles.append(("-", -first * 1.5 * size - level))
+        for sign in (first, -first):
+            cycles.append(("-", sign * size))
+            cycles.append(("-", sign * size))
+            cycles.append((f"{'p' if sign > 0 else 'm'}{size_mv:03d}", sign * size))
+        level = -first * 1.5 * size
+    cycles.append(("-", -level))
+    return cycles
+
+
+def drive(cycles):
+    """Input and DAC select levels for each cycle, so that u - v equals the step."""
+    levels = []
+    for label, step in cycles:
+        # code 7 for a rising step and 8 for a falling one keeps |u| below |step|
+        code = 7 if step >= 0 else 8
+        levels.append((step + dac_level(code), code))
+    return levels
+
+
+def pwl(points, per_line=4):
+    """PWL continuation lines from (time, value) pairs."""
+    words = [f"{time * 1e9:.1f}n {value}" for time, value in points]
+    lines = []
+    for start in range(0, len(words), per_line):
+        lines.append("+ " + " ".join(words[start:start + per_line]))
+    lines[-1] += ")"
+    return lines
+
+
+def stepped(initial, changes):
+    """Points of a wave that holds initial and moves at each (time, value) with EDGE."""
+    points = [(0, initial)]
+    value = initial
+    for time, new in changes:
+        if new != value:
+            points += [(time, value), (time + EDGE, new)]
+            value = new
+    return points
+
+
+def fmt(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+def stimulus(cycles):
+    levels = drive(cycles)
+    inputs_p, inputs_n, selects = [], [], []
+    for index, (u, code) in enumerate(levels):
+        start = FIRST_PHASE1 + index * PERIOD
+        inputs_p.append((start - INPUT_LEAD - EDGE, fmt(VCM + u / 2)))
+        inputs_n.append((start - INPUT_LEAD - EDGE, fmt(VCM - u / 2)))
+        selects.append((start + SELECT_LAG - EDGE, "{vdd}" if code == 8 else "0"))
+    lines = ["vinp0 ninp 0 pwl("] + pwl(stepped(fmt(VCM), inputs_p))
+    lines += ["vinn0 ninn 0 pwl("] + pwl(stepped(fmt(VCM), inputs_n))
+    lines += ["rinp ninp vinp 100", "rinn ninn vinn 100", ""]
+    lines += ["* code 7 or 8, only sel7 moves", "vsel_hi nselhi 0 {vdd}", "vsel7 nsel7 0 pwl("]
+    lines += pwl(stepped("0", selects))
+    lines += ["rselhi nselhi selhi 100", "rsel7 nsel7 sel7 100", "rsello 0 sello 100"]
+    return lines
+
+
+def stop_time(cycles):
+    return FIRST_PHASE1 + len(cycles) * PERIOD
+
+
+PHASES = """\
+* supplies and bench references
+vsup vsup 0 {vdd}
+rsup vsup vdda 1
+vsupl vsupl 0 {vdd}
+rsupl vsupl vddl 1
+vrp nrp 0 1.3
+rrp nrp vrefp 50
+vrn nrn 0 0.5
+rrn nrn vrefn 50
+vcm0 ncm 0 0.9
+rcm ncm vcm 50
+
+* phases, 100 ns period, held in reset (phase 2) until 199.3 ns
+.param tr=0.3n
+vph1 nph1 0 pulse(0 {vdd} 200.5n {tr} {tr} 18.5n 100n)
+vph1b nph1b 0 pulse({vdd} 0 200.5n {tr} {tr} 18.5n 100n)
+vph1e nph1e 0 pulse(0 {vdd} 200.5n {tr} {tr} 17.7n 100n)
+vph1eb nph1eb 0 pulse({vdd} 0 200.5n {tr} {tr} 17.7n 100n)
+vph2 nph2 nhold pulse(0 {vdd} 220.3n {tr} {tr} 38.7n 100n)
+vhold nhold 0 pwl(0 {vdd} 199n {vdd} 199.3n 0)
+vph2b nph2b nholdb pulse({vdd} 0 220.3n {tr} {tr} 38.7n 100n)
+vholdb nholdb 0 pwl(0 {-vdd} 199n {-vdd} 199.3n 0)
+vph3 nph3 0 pulse(0 {vdd} 260.3n {tr} {tr} 38.7n 100n)
+vph3b nph3b 0 pulse({vdd} 0 260.3n {tr} {tr} 38.7n 100n)
+virst nirst 0 pwl(0 {vdd} 150n {vdd} 150.3n 0)
+virstb nirstb 0 pwl(0 0 150n 0 150.3n {vdd})
+rph1 nph1 ph1 100
+rph1b nph1b ph1_b 100
+rph1e nph1e ph1e 100
+rph1eb nph1eb ph1e_b 100
+rph2 nph2 ph2 100
+rph2b nph2b ph2_b 100
+rph3 nph3 ph3 100
+rph3b nph3b ph3_b 100
+rirst nirst irst 100
+rirstb nirstb irst_b 100
+
+"""
+
+
+def sar_load(node, plate, bottom, units, width, supply):
+    """Switched MIM units that a SAR input part puts on node in phase 1."""
+    lines = [f"xs{plate}n {node} ph1 {bottom} 0 sky130_fd_pr__nfet_01v8_lvt w={width[0]} l=0.15 "
+             f"ad={0.29 * width[0]:g} as={0.29 * width[0]:g} pd={2 * width[0] + 0.58:g} ps={2 * width[0] + 0.58:g}",
+             f"xs{plate}p {node} ph1_b {bottom} {supply} sky130_fd_pr__pfet_01v8_lvt w={width[1]} l=0.35 "
+             f"ad={0.29 * width[1]:g} as={0.29 * width[1]:g} pd={2 * width[1] + 0.58:g} ps={2 * width[1] + 0.58:g}",
+             f"xr{plate}n vcm ph2 {bottom} 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             f"xr{plate}p vcm ph2_b {bottom} {supply} sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58"]
+    for unit in range(units):
+        lines.append(f"xc{plate}{unit} {bottom} vcm sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2")
+    return lines
+
+
+def measures(cycles, node, ideal):
+    """Control lines that print one 'step' line a cycle for the post script: index, label,
+    ideal step, output at the end of phase 2 and at the end of phase 3."""
+    lines = [f"let dx = v({node}p) - v({node}n)"]
+    for index, (label, step) in enumerate(cycles):
+        start = FIRST_PHASE1 + index * PERIOD
+        lines.append(f"meas tran a{index} find dx at={(start + PHASE2_END) * 1e9:.1f}n")
+        lines.append(f"meas tran b{index} find dx at={(start + PHASE3_END) * 1e9:.1f}n")
+        lines.append(f'echo "step {index} {label} {ideal(index, step)} $&a{index} $&b{index}"')
+    return lines
+
+
+def integ1_deck(max_step):
+    cycles = schedule()
+    lines = ["* First integrator step response",
+             "* Written by benches/step_stimulus.py, which holds the step schedule.", ""]
+    lines += PHASES.splitlines()
+    lines += ["", "* input, x1 steps by u - v in each phase 3"]
+    lines += stimulus(cycles)
+    lines += ["",
+              "xdut vinp vinn vrefp vrefn vcm x1p x1n ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b",
+              "+ selhi selhi selhi selhi selhi selhi selhi sel7 sello sello sello sello sello sello sello vdda 0 integ1",
+              "",
+              "* next stages, integ2 and the x1 part of the SAR array",
+              "* The loads run from their own supply, so vsup carries integ1 alone.",
+              "xint2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vddl 0 integ2",
+              "* 30 SAR units of 20.5 fF a side, bottom plates on x1 in phase 1 and at vcm in phase 2"]
+    lines += sar_load("x1p", "p", "sbp", 30, (8, 8), "vddl")
+    lines += sar_load("x1n", "n", "sbn", 30, (8, 8), "vddl")
+    lines += ["", "* wire load estimate, x1 routing to integ2 and the SAR", "cwxp x1p 0 30f", "cwxn x1n 0 30f",
+              "", ".control", "set num_threads=1", "save v(x1p) v(x1n) v(vsup) i(vsup)",
+              f"* maximum step {max_step}, at which the figures have converged",
+              f"tran 0.1n {stop_time(cycles) * 1e9:.0f}n 0 {max_step}", ""]
+    lines += ["* x1 at the end of phase 2 and of phase 3 in every cycle"]
+    lines += measures(cycles, "x1", lambda index, step: fmt(step))
+    lines += ["", "* integ1 power over two whole periods",
+              "* It is the ring amplifier with its CMFB, plus about 10 uW of DAC unit drivers.",
+              "let psup = -v(vsup) * i(vsup)",
+              "meas tran ra_power avg psup from=300n to=500n",
+              "let ra_power_uw = 1e6 * ra_power",
+              'echo "ra_power_uw = $&ra_power_uw"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def integ2_deck(max_step):
+    # x1 in cycle k is what the source integrator left in phase 3 of cycle k - 1
+    cycles = [("-", 0.0)] + schedule(INTEG2_LOCKED_MV, INTEG2_SIZES_MV)
+    levels = [step for label, step in cycles]
+    source = [("-", after - before) for before, after in zip(levels, levels[1:] + [0.0])]
+    lines = ["* Second integrator step response",
+             "* Written by benches/step_stimulus.py, which holds the step schedule.", ""]
+    lines += PHASES.splitlines()
+    lines += ["", "* input of the source integrator, whose x1 sets each x2 step"]
+    lines += stimulus(source)
+    lines += ["",
+              "* source, a first integrator with the x1 part of the SAR array",
+              "xsrc vinp vinn vrefp vrefn vcm x1p x1n ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b",
+              "+ selhi selhi selhi selhi selhi selhi selhi sel7 sello sello sello sello sello sello sello vddl 0 integ1"]
+    lines += sar_load("x1p", "p", "sbp", 30, (8, 8), "vddl")
+    lines += sar_load("x1n", "n", "sbn", 30, (8, 8), "vddl")
+    lines += ["cwxp x1p 0 30f", "cwxn x1n 0 30f", "",
+              "xdut x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vdda 0 integ2",
+              "",
+              "* 15 SAR units of 20.5 fF a side, bottom plates on x2 in phase 1 and at vcm in phase 2"]
+    lines += sar_load("x2p", "q", "sbq", 15, (7.5, 7.5), "vddl")
+    lines += sar_load("x2n", "m", "sbm", 15, (7.5, 7.5), "vddl")
+    lines += ["", "* wire load estimate, x2 routing to the SAR", "cwx2p x2p 0 20f", "cwx2n x2n 0 20f",
+              "", ".control", "set num_threads=1", "save v(x1p) v(x1n) v(x2p) v(x2n) v(vsup) i(vsup)",
+              f"* maximum step {max_step}, at which the figures have converged",
+              f"tran 0.1n {stop_time(cycles) * 1e9:.0f}n 0 {max_step}", "",
+              "* x1 as sampled at the end of phase 1 is the ideal x2 step",
+              "let dx1 = v(x1p) - v(x1n)"]
+    for index in range(len(cycles)):
+        start = FIRST_PHASE1 + index * PERIOD
+        lines.append(f"meas tran c{index} find dx1 at={(start + PHASE1_END) * 1e9:.1f}n")
+    lines += ["", "* x2 at the end of phase 2 and of phase 3 in every cycle"]
+    lines += measures(cycles, "x2", lambda index, step: f"$&c{index}")
+    lines += ["", "* integ2 power over two whole periods",
+              "let psup = -v(vsup) * i(vsup)",
+              "meas tran ra_power avg psup from=300n to=500n",
+              "let ra_power_uw = 1e6 * ra_power",
+              'echo "ra_power_uw = $&ra_power_uw"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the integrator step decks")
+    parser.add_argument("--max-step", default=MAX_STEP, help="maximum time step of the transient")
+    parser.add_argument("--folder", default=os.path.dirname(os.path.abspath(__file__)))
+    arguments = parser.parse_args()
+    for block, writer in (("integ1", integ1_deck), ("integ2", integ2_deck)):
+        path = os.path.join(arguments.folder, DECKS[block])
+        with open(path, "w") as handle:
+            handle.write(writer(arguments.max_step))
+        print(f"step_stimulus: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
