@@ -11,8 +11,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, read_table
-from netlist import (NetlistError, auto_zero_gates, command_environment, is_mos,
-                     join_instance, read_subcircuits, split_instance)
+from netlist import (NetlistError, amplifier_nets, command_environment, flatten, gate_nets,
+                     is_mos, join_instance, mims, read_subcircuits, split_instance,
+                     summing_nodes)
 
 # The loop is opened at the ring amplifier's first-stage gates, which are only reachable inside
 # the netlist, so this bench rewrites a copy of it: the gates move to a new net that an ideal
@@ -63,75 +64,82 @@ class Groups:
         return self.find(first) in roots and self.find(second) in roots
 
 
-def capacitors(block):
-    """Plate nets of every MIM capacitor of the block."""
-    found = []
-    for line in block["lines"]:
-        name, nodes, model, parameters = split_instance(line)
-        if "mim" in model.lower():
-            found.append((name.lower(), nodes[0].lower(), nodes[1].lower()))
-    return found
+OUTPUTS = {"integ1": ("x1p", "x1n"), "integ2": ("x2p", "x2n")}
 
 
-def open_ringamp(block, held):
-    """A copy of the ring amplifier opened at its first-stage gates, each capacitor held at
-    its phase-2 voltage, and each summing node held to its output (the integrator at zero)."""
-    gates = auto_zero_gates(block)
+def loop_nets(block, outputs):
+    """Summing nodes and first-stage gate nets of the flat integrator, p side first."""
+    summing = summing_nodes(block, outputs)
+    return summing, gate_nets(block, summing, outputs)
+
+
+def capacitors(block, gates, summing):
+    """Plate nets of every MIM capacitor inside the ring amplifier."""
+    inside = amplifier_nets(block, gates, summing)
+    return [(name.lower(), first, second) for name, first, second, _, _ in mims(block)
+            if first in inside or second in inside]
+
+
+def hold_order(found, summing, gates):
+    """Indexed capacitors in the order they are held: the auto-zero capacitors, then those on
+    the p-side gate, then those on the n-side gate, then the rest, each group in netlist order.
+    An extracted netlist lists its devices in any order, and the held set must not follow it."""
+    def rank(item):
+        plates = set(item[1][1:])
+        if plates & set(summing):
+            return 0
+        if gates[0] in plates:
+            return 1
+        if gates[1] in plates:
+            return 2
+        return 3
+    return sorted(enumerate(found), key=rank)
+
+
+def open_block(block, outputs, held, name):
+    """A copy of the flat integrator opened at its first-stage gates, each amplifier capacitor
+    held at its phase-2 voltage, and each summing node held to its output (the integrator at
+    zero)."""
+    summing, gates = loop_nets(block, outputs)
     lines = []
     moved = 0
     for line in block["lines"]:
-        name, nodes, model, parameters = split_instance(line)
-        if is_mos(nodes, model) and nodes[1].lower() in gates.values():
-            nodes = list(nodes)
-            nodes[1] = nodes[1].lower() + "_in"
-            moved += 1
-            line = join_instance(name, nodes, model, parameters)
+        if line[0].lower() == "x":
+            element, nodes, model, parameters = split_instance(line)
+            if is_mos(nodes, model) and nodes[1].lower() in gates:
+                nodes = list(nodes)
+                nodes[1] = nodes[1].lower() + "_in"
+                moved += 1
+                line = join_instance(element, nodes, model, parameters)
         lines.append(line)
     if moved < 2:
         raise LoopError("no first-stage device gates the auto-zero capacitors")
 
-    ports = block["ports"]
-    pairs = list(zip(ports[:2], ports[2:4]))
-    for side, (port, output) in enumerate(pairs):
-        gate = gates[port]
+    for side, (node, output, gate) in enumerate(zip(summing, outputs, gates)):
         lines += [f"lbreak{side} {gate} {gate}_in {BREAK_HENRY:g}",
                   f"cinject{side} {gate}_in loop_inject{side} {INJECT_FARAD:g}",
-                  f"lintegrator{side} {port} {output} {HOLD_HENRY:g}"]
+                  f"lintegrator{side} {node} {output} {HOLD_HENRY:g}"]
 
     # Hold each capacitor unless a path of holds already fixes its voltage, because a loop of
     # ideal sources is singular, and never tie the two sides' loops together.
     groups = Groups()
-    for port, output in pairs:
-        groups.join(port, output)
-        groups.join(gates[port], gates[port] + "_in")
-    outputs = [output for _, output in pairs]
-    for index, (name, first, second) in enumerate(capacitors(block)):
-        if name not in held:
-            raise LoopError(f"no phase-2 voltage for {name}")
+    for node, output, gate in zip(summing, outputs, gates):
+        groups.join(node, output)
+        groups.join(gate, gate + "_in")
+    for index, (cap, first, second) in hold_order(capacitors(block, gates, summing), summing,
+                                                   gates):
+        if cap not in held:
+            raise LoopError(f"no phase-2 voltage for {cap}")
         if groups.same(first, second) or groups.would_join(first, second, outputs):
             continue
         groups.join(first, second)
         lines += [f"lhold{index} {first} hold{index} {HOLD_HENRY:g}",
-                  f"vhold{index} hold{index} {second} {held[name]:.6g}"]
-    header = block["header"].split()
-    header[1] = "ringamp_open"
-    return "\n".join([" ".join(header)] + lines + [".ends"]), gates
+                  f"vhold{index} hold{index} {second} {held[cap]:.6g}"]
+    return subcircuit(block, name, lines), gates
 
 
-def with_open_amplifier(block, name):
-    """A copy of an integrator whose ring amplifier is the opened one."""
-    header = block["header"].split()
-    header[1] = name
-    lines = [" ".join(header)]
-    found = 0
-    for line in block["lines"]:
-        if line.split()[-1].lower() == "ringamp":
-            line = " ".join(line.split()[:-1] + ["ringamp_open"])
-            found += 1
-        lines.append(line)
-    if found != 1:
-        raise LoopError(f"{block['header'].split()[1]} holds {found} ring amplifiers, not one")
-    return "\n".join(lines + [".ends"])
+def subcircuit(block, name, lines):
+    return "\n".join([f".subckt {name} " + " ".join(block["ports"])] + lines + [".ends"])
 
 
 def level(value, vdd):
@@ -172,41 +180,27 @@ def bench(block, phases, mode, vdd, suffix="_open"):
     return lines
 
 
-def plate_probe(node, amplifier, integrator):
-    """Top-level expression for a net of the ring amplifier inside the integrator."""
-    ports = amplifier["ports"]
-    if node not in ports:
-        return f"v(xdut.xra.{node})"
-    parent = integrator["amplifier_nodes"][ports.index(node)]
-    if parent not in integrator["ports"]:
-        return f"v(xdut.{parent})"
-    return "0" if parent == "vssa" else f"v({parent})"
+def plate_probe(node, block):
+    """Top-level expression for a net of the integrator under test."""
+    if node not in block["ports"]:
+        return f"v(xdut.{node})"
+    return "0" if node == "vssa" else f"v({node})"
 
 
-def amplifier_nodes(integrator):
-    for line in integrator["lines"]:
-        name, nodes, model, parameters = split_instance(line)
-        if model.lower() == "ringamp":
-            if name.lower() != "xra":
-                raise LoopError(f"the ring amplifier instance is {name}, not XRA")
-            return [node.lower() for node in nodes]
-    raise LoopError("the integrator holds no ring amplifier")
-
-
-def settle_analysis(amplifier, integrator):
+def settle_analysis(block, found):
     """Operating point in phase 2 with the integrator reset: each capacitor's voltage."""
     lines = [".control", "set num_threads=1", "op"]
-    for index, (name, first, second) in enumerate(capacitors(amplifier)):
-        lines.append(f"let q{index} = {plate_probe(first, amplifier, integrator)} - "
-                     f"{plate_probe(second, amplifier, integrator)}")
+    for index, (name, first, second) in enumerate(found):
+        lines.append(f"let q{index} = {plate_probe(first, block)} - "
+                     f"{plate_probe(second, block)}")
         lines.append(f'echo "q{index} = $&q{index}"')
     return lines + [".endc"]
 
 
 def analysis(gates, mode):
     first, second = gates
-    ret = f"v(xdut.xra.{first})", f"v(xdut.xra.{second})"
-    inj = f"v(xdut.xra.{first}_in)", f"v(xdut.xra.{second}_in)"
+    ret = f"v(xdut.{first})", f"v(xdut.{second})"
+    inj = f"v(xdut.{first}_in)", f"v(xdut.{second}_in)"
     if mode == "differential":
         expression = f"-({ret[0]} - {ret[1]})/({inj[0]} - {inj[1]})"
     else:
@@ -242,6 +236,12 @@ def margins(frequency, loop):
     return results, 20 * math.log10(magnitude[0])
 
 
+def worst_crossing(results):
+    """Lowest phase margin over the 0 dB crossings, and its frequency."""
+    at, margin = min(results, key=lambda result: result[1])
+    return margin, at
+
+
 def simulate(folder, label, deck):
     """Run one deck in its own folder; an ngspice error is a failed run."""
     run_folder = os.path.join(folder, label)
@@ -271,26 +271,30 @@ def main():
         return 1
 
     try:
-        blocks = read_subcircuits(netlist, (block, "ringamp", "integ2", "sar"))
-        amplifier = blocks["ringamp"]
-        integrator = dict(blocks[block], amplifier_nodes=amplifier_nodes(blocks[block]))
+        blocks = read_subcircuits(netlist, (block, "integ2", "sar"))
+        flat = flatten(blocks, block)
+        outputs = OUTPUTS[block]
+        summing, gates = loop_nets(flat, outputs)
+        found = capacitors(flat, gates, summing)
+        print(f"integ_loop: summing nodes {' '.join(summing)}, gates {' '.join(gates)}, "
+              f"{len(found)} amplifier capacitors", file=sys.stderr)
         top = [f".include {header}", f".include {netlist}"]
 
         # Find the charge that phase 2 leaves on each capacitor
-        deck = [f"* {block} loop, settle"] + top + bench(block, SETTLE, "common", vdd, "") \
-            + settle_analysis(amplifier, integrator) + [".end"]
+        deck = [f"* {block} loop, settle"] + top \
+            + [subcircuit(flat, f"{block}_flat", flat["lines"])] \
+            + bench(block, SETTLE, "common", vdd, "_flat") \
+            + settle_analysis(flat, found) + [".end"]
         _, output = simulate(folder, "settle", deck)
         values = dict(re.findall(r"^q(\d+) = (\S+)$", output, re.MULTILINE))
         held = {}
-        for index, (name, first, second) in enumerate(capacitors(amplifier)):
+        for index, (name, first, second) in enumerate(found):
             if str(index) not in values:
                 raise LoopError(f"the settle run printed no voltage for {name}")
             held[name] = float(values[str(index)])
 
-        # Open the amplifier of the block under test
-        opened, gate_map = open_ringamp(amplifier, held)
-        gates = [gate_map[port] for port in amplifier["ports"][:2]]
-        copy = with_open_amplifier(blocks[block], f"{block}_open")
+        # Open the loop of the block under test
+        opened, gates = open_block(flat, outputs, held, f"{block}_open")
 
         figures = {}
         worst = {}
@@ -298,14 +302,13 @@ def main():
             for mode in MODES:
                 label = f"{phase_name}_{mode}"
                 deck = [f"* {block} loop, {label}", ".global loop_inject0 loop_inject1"] + top \
-                    + [opened, copy] + bench(block, phases, mode, vdd) \
+                    + [opened] + bench(block, phases, mode, vdd) \
                     + analysis(gates, mode) + [".end"]
                 run_folder, _ = simulate(folder, label, deck)
                 table = read_table(os.path.join(run_folder, "loop.dat"))
                 loop = table["loop_re"] + 1j * table["loop_im"]
                 results, dc_db = margins(table["frequency"], loop)
-                lowest = min(margin for _, margin in results)
-                crossover = [at for at, margin in results if margin == lowest][0]
+                lowest, crossover = worst_crossing(results)
                 figures[f"{label}_pm_deg"] = lowest
                 figures[f"{label}_ugf_mhz"] = crossover / 1e6
                 figures[f"{label}_gain_db"] = dc_db

@@ -8,26 +8,21 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from netlist import (NetlistError, auto_zero_gates, command_environment, is_mos,
-                     parameter_map, read_subcircuits, spice_number, split_instance)
+from netlist import (NetlistError, command_environment, devices, flatten, gate_nets, is_mos,
+                     mims, parameter_map, read_subcircuits, spice_number, summing_nodes,
+                     top_plates)
 
 BOLTZMANN = 1.380649e-23
 KELVIN_85C = 358.15
 OSR = 64
 # -6 dBFS carries 0.08 V^2, and 78 dB SNDR leaves this much for all noise
 ALLOWED_V2 = 0.08 / 10 ** (78 / 10)
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+OUTPUTS = ("x1p", "x1n")
 PROBE_HZ = 1e6
 
 
 class KtcError(Exception):
     pass
-
-
-def instance(line):
-    name, nodes, model, parameters = split_instance(line)
-    return (name.lower(), [node.lower() for node in nodes], model.lower(),
-            parameter_map(parameters))
 
 
 def noise_v2(sampling_farad, autozero_farad, gate_farad, kelvin=KELVIN_85C, osr=OSR):
@@ -42,38 +37,51 @@ def below_db(noise):
     return 10 * math.log10(ALLOWED_V2 / noise)
 
 
-def mim_sizes(block, prefix):
-    """(w, l) of the MIM instances whose names start with prefix, per side letter p or n."""
-    sides = {"p": [], "n": []}
-    for line in block["lines"]:
-        if not line.lower().startswith(prefix):
+def sizes_between(block, plate, far=None):
+    """(model, w, l) of every MIM with one plate on plate, and the other on far if far is given."""
+    sizes = []
+    for name, first, second, model, parameters in mims(block):
+        if plate not in (first, second):
             continue
-        name, nodes, model, parameters = instance(line)
-        if model != MIM:
+        other = second if first == plate else first
+        if far is not None and other != far:
             continue
-        side = name[len(prefix)]
-        if side not in sides:
-            raise KtcError(f"{name} names no side")
-        sides[side].append((spice_number(parameters["w"]), spice_number(parameters["l"])))
-    return sides
+        values = parameter_map(parameters)
+        if "w" not in values or "l" not in values:
+            raise KtcError(f"{name} has no w and l")
+        if any(key in values for key in ("m", "mult")):
+            raise KtcError(f"{name} has a multiplier, which this bench does not read")
+        sizes.append((model.lower(), spice_number(values["w"]), spice_number(values["l"])))
+    return sizes
+
+
+def sampled_capacitors(block):
+    """Cs1 (the MIMs on each top plate) and Cc (the MIMs from each summing node to its
+    first-stage gate), p side first, with the p-side gate net."""
+    summing = summing_nodes(block, OUTPUTS)
+    gates = gate_nets(block, summing, OUTPUTS)
+    plates = top_plates(block, summing)
+    sampling = [sizes_between(block, plate) for plate in plates]
+    autozero = [sizes_between(block, node, gate) for node, gate in zip(summing, gates)]
+    for label, sides in (("Cs1", sampling), ("Cc", autozero)):
+        if not sides[0] or len(sides[0]) != len(sides[1]):
+            raise KtcError(f"{label} has {len(sides[0])} p and {len(sides[1])} n units")
+    return sampling, autozero, gates[0]
 
 
 def gate_devices(block, node):
-    """MOS instance lines whose gate is node."""
-    devices = []
-    for line in block["lines"]:
-        name, nodes, model, parameters = instance(line)
-        if is_mos(nodes, model) and nodes[1] == node:
-            devices.append((name, nodes, model, parameters))
-    return devices
+    """MOS instances whose gate is node, nodes in lower case."""
+    return [(name.lower(), nodes, model, parameter_map(parameters))
+            for name, nodes, model, parameters in devices(block)
+            if is_mos(nodes, model) and nodes[1] == node]
 
 
 def deck(header, sizes, gate_lines, vdd):
     """Measure each MIM size and the diode-connected first stage's gate node."""
     lines = ["* kT/C capacitances", f".include {header}"]
-    for index, (width, length) in enumerate(sizes):
+    for index, (model, width, length) in enumerate(sizes):
         lines.append(f"vm{index} m{index} 0 dc 0 ac 1")
-        lines.append(f"xm{index} m{index} 0 {MIM} w={width} l={length}")
+        lines.append(f"xm{index} m{index} 0 {model} w={width} l={length}")
     lines.append("vsupply vdd 0 {}".format(vdd))
     lines.append("vgate g 0 dc {} ac 1".format(vdd / 2))
     lines.extend(gate_lines)
@@ -87,12 +95,15 @@ def deck(header, sizes, gate_lines, vdd):
     return "\n".join(lines) + "\n"
 
 
-def diode_connected(devices, node):
+def diode_connected(stage):
     """Stage-1 devices with drain tied to gate, at the trip point that vgate sets."""
     lines = []
-    for name, nodes, model, parameters in devices:
+    rail = {"vdda": "vdd", "vssa": "0"}
+    for name, nodes, model, parameters in stage:
         drain, gate, source, bulk = nodes
-        rail = {"vdda": "vdd", "vssa": "0"}
+        # An extracted netlist may name the rail as the drain
+        if drain in rail and source not in rail:
+            drain, source = source, drain
         source = rail.get(source, source)
         bulk = rail.get(bulk, bulk)
         if source not in ("vdd", "0") or bulk not in ("vdd", "0"):
@@ -103,25 +114,19 @@ def diode_connected(devices, node):
 
 
 def run(header, netlist_path, folder, vdd):
-    blocks = read_subcircuits(netlist_path, ("integ1", "ringamp"))
+    block = flatten(read_subcircuits(netlist_path, ("integ1",)), "integ1")
 
     # Find the sampling, auto-zero and gate capacitances
-    sampling = mim_sizes(blocks["integ1"], "xcs")
-    autozero = mim_sizes(blocks["ringamp"], "xcc")
-    for label, sides in (("Cs1", sampling), ("Cc", autozero)):
-        if not sides["p"] or len(sides["p"]) != len(sides["n"]):
-            raise KtcError(f"{label} has {len(sides['p'])} p and {len(sides['n'])} n units")
-    summing_port = blocks["ringamp"]["ports"][0]
-    gate_node = auto_zero_gates(blocks["ringamp"])[summing_port]
-    stage = gate_devices(blocks["ringamp"], gate_node)
-    if not stage:
-        raise KtcError(f"no device has its gate on {gate_node}")
+    sampling, autozero, gate_node = sampled_capacitors(block)
+    stage = gate_devices(block, gate_node)
+    print(f"ktc: {len(sampling[0])} Cs1 and {len(autozero[0])} Cc units a side, "
+          f"{len(stage)} devices on {gate_node}", file=sys.stderr)
 
     # Simulate them at the corner
-    sizes = sorted(set(sampling["p"] + autozero["p"]))
+    sizes = sorted(set(sampling[0] + autozero[0]))
     path = os.path.join(folder, "ktc.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, sizes, diode_connected(stage, gate_node), vdd))
+        handle.write(deck(header, sizes, diode_connected(stage), vdd))
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "ktc.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -136,8 +141,8 @@ def run(header, netlist_path, folder, vdd):
     if min(farads.values()) <= 0 or gate <= 0:
         raise KtcError("a capacitance is not positive")
 
-    cs1 = sum(farads[size] for size in sampling["p"])
-    cc = sum(farads[size] for size in autozero["p"])
+    cs1 = sum(farads[size] for size in sampling[0])
+    cc = sum(farads[size] for size in autozero[0])
     return cs1, cc, gate
 
 

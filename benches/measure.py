@@ -179,3 +179,21 @@ def quantizer_errors(table, vdd, codes, full_scale_volts=0.8, settle=1e-9, margi
         if threshold_distance(y) > margin and code != ideal_code(y):
             errors += 1
     return errors
+
+
+def output_common_mode(table, vdd, vcm=0.9, cycles=96, window=64, settle=1e-9):
+    """Common mode of x1 and x2 less vcm, in volts, averaged over the last `window` of the
+    first `cycles` samples. Each is read `settle` after the fall of the phase-1 request, where
+    the quantizer and the second integrator take their samples."""
+    time = column(table, "time")
+    instants = falling_edges(time, column(table, "v(p1)"), vdd / 2) + settle
+    if len(instants) < cycles:
+        raise MeasureError(f"{len(instants)} phase-1 samples, {cycles} needed")
+    chosen = instants[cycles - window:cycles]
+    if chosen[-1] > time[-1]:
+        raise MeasureError("the run ends before the last common-mode sample")
+    offsets = {}
+    for name in ("x1", "x2"):
+        common = (column(table, f"v(xcore.{name}p)") + column(table, f"v(xcore.{name}n)")) / 2
+        offsets[name] = float(np.mean(np.interp(chosen, time, common))) - vcm
+    return offsets

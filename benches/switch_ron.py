@@ -7,8 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from netlist import (NetlistError, command_environment, is_mos, read_subcircuits,
-                     split_instance)
+from netlist import NetlistError, command_environment, devices, flatten, is_mos, read_subcircuits
 
 PROBE_VOLTS = 1e-3
 SWEEP = (0.5, 1.3, 0.01)
@@ -22,33 +21,32 @@ class SwitchError(Exception):
 
 
 def switch_devices(block, terminal, gates):
-    """The devices of the first switch (by far node) that joins terminal under the given gates."""
+    """The devices of the first switch (by far net) that joins terminal under the given gates.
+    A switch drawn as several fingers is every device between the same two nets."""
     groups = {}
-    for line in block["lines"]:
-        name, nodes, model, parameters = split_instance(line)
-        lowered = [node.lower() for node in nodes]
-        if not is_mos(nodes, model) or lowered[1] not in gates:
+    for name, nodes, model, parameters in devices(block):
+        if not is_mos(nodes, model) or nodes[1] not in gates:
             continue
-        channel = {lowered[0], lowered[2]}
+        channel = {nodes[0], nodes[2]}
         if terminal not in channel or len(channel) != 2:
             continue
         far = (channel - {terminal}).pop()
-        groups.setdefault(far, []).append((name, lowered, model, parameters))
+        groups.setdefault(far, []).append((name, nodes, model, parameters))
     if not groups:
         raise SwitchError(f"no switch on {terminal} closes on {'/'.join(gates)}")
     far = sorted(groups)[0]
-    devices = groups[far]
-    if sorted(device[1][1] for device in devices) != sorted(gates):
+    found = groups[far]
+    if {device[1][1] for device in found} != set(gates):
         raise SwitchError(f"the switch from {terminal} to {far} is not a transmission gate")
-    return far, devices
+    return far, found
 
 
-def deck(header, devices, terminal, vdd):
+def deck(header, switch, terminal, vdd):
     """DC sweep of one closed switch with 1 mV across it."""
     rails = {"vdda": "vdd", "vssa": "0"}
     lines = ["* switch on-resistance", f".include {header}", f"vsupply vdd 0 {vdd}",
              "va a 0 0.9", f"eb b_src 0 a 0 1", f"vb b b_src {PROBE_VOLTS}"]
-    for name, nodes, model, parameters in devices:
+    for name, nodes, model, parameters in switch:
         drain, gate, source, bulk = nodes
         on = "vdd" if not gate.endswith("_b") else "0"
         mapped = ["a" if node == terminal else "b" if node not in rails else rails[node]
@@ -70,12 +68,12 @@ def main():
         return 1
 
     try:
-        block = read_subcircuits(netlist, ("integ1",))["integ1"]
+        block = flatten(read_subcircuits(netlist, ("integ1",)), "integ1")
         for label, (terminal, gates) in SWITCHES.items():
-            far, devices = switch_devices(block, terminal, gates)
+            far, switch = switch_devices(block, terminal, gates)
             path = os.path.join(folder, f"{label}.sp")
             with open(path, "w") as handle:
-                handle.write(deck(header, devices, terminal, vdd))
+                handle.write(deck(header, switch, terminal, vdd))
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
                                     text=True)
             with open(os.path.join(folder, f"{label}.log"), "w") as handle:
@@ -83,7 +81,8 @@ def main():
             found = re.search(r"^ron_max = (\S+)$", result.stdout, re.MULTILINE)
             if result.returncode != 0 or not found:
                 raise SwitchError(f"ngspice failed on the {label} switch, see {label}.log")
-            print(f"switch_ron: {label} switch {terminal} to {far}", file=sys.stderr)
+            print(f"switch_ron: {label} switch {terminal} to {far}, {len(switch)} devices",
+                  file=sys.stderr)
             print(f"{label}_ron_ohm = {float(found.group(1)):.1f}")
     except (NetlistError, SwitchError) as error:
         print(f"switch_ron: {error}", file=sys.stderr)

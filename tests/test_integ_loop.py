@@ -13,13 +13,19 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import integ_loop  # noqa: E402
 import netlist  # noqa: E402
 
-CASE = os.path.join(ROOT, "tests", "cases", "ktc_netlist.spice")
+FLAT = os.path.join(ROOT, "tests", "cases", "integ_flat.spice")
+HIERARCHICAL = os.path.join(ROOT, "tests", "cases", "integ_hier.spice")
+OUTPUTS = ("x1p", "x1n")
 FREQUENCY = np.logspace(1, 10, 901)
 
 
 def two_pole(gain, first, second):
     s = 2j * np.pi * FREQUENCY
     return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def flat_block(path):
+    return netlist.flatten(netlist.read_subcircuits(path, ("integ1",)), "integ1")
 
 
 def test_two_pole_margin():
@@ -50,30 +56,113 @@ def test_positive_feedback_fails():
         integ_loop.margins(FREQUENCY, -two_pole(1e4, 1e3, 1e8))
 
 
-def test_open_ringamp_moves_the_first_stage_gates():
-    with open(CASE) as handle:
-        blocks = netlist.subcircuits(handle.read())
-    held = {"xccp": 0.06, "xccn": 0.07}
-    text, gates = integ_loop.open_ringamp(blocks["ringamp"], held)
-    assert gates == {"sp": "gp", "sn": "gn"}
+def test_worst_crossing_in_either_order():
+    assert integ_loop.worst_crossing([(1e6, 60.0), (5e7, 38.0)]) == (38.0, 5e7)
+    assert integ_loop.worst_crossing([(5e7, 38.0), (1e6, 60.0)]) == (38.0, 5e7)
+
+
+def test_flatten_joins_the_hierarchy_with_underscores():
+    block = flat_block(HIERARCHICAL)
+    lines = block["lines"]
+    assert "Xxra_XN1p xra_ap xra_gp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 " \
+           "ad=0.58 as=0.58 pd=4.58 ps=4.58" in lines
+    # Ports of the instance take the parent's nets
+    assert any(line.startswith("Xxra_XN3p x1p xra_bp vssa vssa ") for line in lines)
+    assert "CxraCWgp" not in " ".join(lines)
+    assert "Cxra_CWgp xra_gp vssa 3f" in lines
+    assert block["ports"][5:7] == ["x1p", "x1n"]
+
+
+def test_flatten_refuses_what_it_cannot_expand():
+    parent = ".subckt top a b\nxone a b child w=2\n.ends\n.subckt child p q\nr1 p q 1k\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match="parameters"):
+        netlist.flatten(netlist.subcircuits(parent), "top")
+    short = ".subckt top a b\nxone a child\n.ends\n.subckt child p q\nr1 p q 1k\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match="1 nodes"):
+        netlist.flatten(netlist.subcircuits(short), "top")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit"):
+        netlist.flatten(netlist.subcircuits(short), "absent")
+
+
+def test_flatten_two_levels():
+    text = (".subckt top a\nxmid a mid\n.ends\n.subckt mid p\nxleaf p leaf\n.ends\n"
+            ".subckt leaf q\nxn q inner vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    block = netlist.flatten(netlist.subcircuits(text), "top")
+    assert block["lines"] == ["xxmid_xleaf_xn a xmid_xleaf_inner xmid_xleaf_vss xmid_xleaf_vss "
+                              "sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+
+
+def test_extracted_and_schematic_give_the_same_nets():
+    found = []
+    for path in (FLAT, HIERARCHICAL):
+        block = flat_block(path)
+        summing, gates = integ_loop.loop_nets(block, OUTPUTS)
+        plates = sorted(tuple(sorted(pair[1:])) for pair in
+                        integ_loop.capacitors(block, gates, summing))
+        found.append((summing, gates, netlist.top_plates(block, summing), plates))
+    assert found[0] == found[1]
+    summing, gates, tops, plates = found[0]
+    assert summing == ["sp", "sn"]
+    assert gates == ["xra_gp", "xra_gn"]
+    assert tops == ["tp", "tn"]
+    # Both auto-zero, both coupling and four sense capacitors, and no integrator capacitor
+    assert len(plates) == 8
+    assert ("sp", "xra_gp") in plates and ("sn", "xra_gn") in plates
+    assert not any("x1p" in pair or "x1n" in pair for pair in plates)
+
+
+def test_open_block_moves_only_the_first_stage_gates():
+    block = flat_block(FLAT)
+    summing, gates = integ_loop.loop_nets(block, OUTPUTS)
+    held = {name: 0.01 * (index + 1) for index, (name, *_)
+            in enumerate(integ_loop.capacitors(block, gates, summing))}
+    text, opened = integ_loop.open_block(block, OUTPUTS, held, "integ1_open")
     lines = text.splitlines()
-    assert lines[0].split()[1] == "ringamp_open"
-    assert any(line.startswith("XN1p ap gp_in ") for line in lines)
-    assert any(line.startswith("XP1p ap gp_in ") for line in lines)
-    # The second stage keeps its own gate
-    assert any(line.startswith("XN2p bp ap ") for line in lines)
-    assert "lbreak0 gp gp_in 1e+09" in lines
-    assert "lintegrator0 sp op 1e+09" in lines
-    # Each auto-zero capacitor keeps its own phase-2 voltage
-    assert "vhold0 hold0 gp 0.06" in lines
-    assert "vhold1 hold1 gn 0.07" in lines
+    assert lines[0].split()[:2] == [".subckt", "integ1_open"]
+    assert opened == ["xra_gp", "xra_gn"]
+    moved = [line.split()[0] for line in lines if " xra_gp_in " in line + " "
+             and line.startswith("X")]
+    assert moved == ["X14", "X15"]
+    # The auto-zero switch keeps the gate net on its channel
+    assert any(line.startswith("X16 xra_gp ph2 xra_ap ") for line in lines)
+    assert "lbreak0 xra_gp xra_gp_in 1e+09" in lines
+    assert "lbreak1 xra_gn xra_gn_in 1e+09" in lines
+    assert "lintegrator0 sp x1p 1e+09" in lines
+    assert "lintegrator1 sn x1n 1e+09" in lines
+
+
+def held_pairs(text):
+    """(plate, plate, volts) of every hold in an opened block."""
+    first = {}
+    pairs = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[0].startswith("lhold"):
+            first[words[2]] = words[1]
+        elif words[0].startswith("vhold"):
+            pairs.append((*sorted((first[words[1]], words[2])), words[3]))
+    return sorted(pairs)
+
+
+def test_holds_do_not_follow_the_netlist_order():
+    # Each side's auto-zero capacitor is held, and both sense plates go to the p-side gate
+    expected = sorted([("sp", "xra_gp", "0.5"), ("sn", "xra_gn", "-0.25"),
+                       ("xra_cp", "xra_gp", "0.5"), ("xra_cn", "xra_gp", "0.5"),
+                       ("xra_ap", "xra_dp", "-0.25"), ("xra_an", "xra_dn", "-0.25")])
+    # The plates of each pair are sorted, and each value is that of its own capacitor
+    for path in (FLAT, HIERARCHICAL):
+        block = flat_block(path)
+        summing, gates = integ_loop.loop_nets(block, OUTPUTS)
+        held = {name: 0.5 if "xra_gp" in (first, second) else -0.25
+                for name, first, second in integ_loop.capacitors(block, gates, summing)}
+        text, _ = integ_loop.open_block(block, OUTPUTS, held, "integ1_open")
+        assert held_pairs(text) == expected
 
 
 def test_missing_phase2_voltage_fails():
-    with open(CASE) as handle:
-        blocks = netlist.subcircuits(handle.read())
-    with pytest.raises(integ_loop.LoopError, match="xccn"):
-        integ_loop.open_ringamp(blocks["ringamp"], {"xccp": 0.06})
+    block = flat_block(FLAT)
+    with pytest.raises(integ_loop.LoopError, match="no phase-2 voltage"):
+        integ_loop.open_block(block, OUTPUTS, {}, "integ1_open")
 
 
 def test_holds_form_no_loop_and_keep_the_sides_apart():
@@ -90,9 +179,22 @@ def test_holds_form_no_loop_and_keep_the_sides_apart():
     assert groups.would_join("cp", "gn", ["op", "on"])
 
 
-def test_integrator_without_amplifier_fails():
-    with open(CASE) as handle:
-        blocks = netlist.subcircuits(handle.read())
-    with pytest.raises(integ_loop.LoopError, match="0 ring amplifiers"):
-        integ_loop.with_open_amplifier(blocks["integ1"], "integ1_open")
+def test_integrator_without_auto_zero_capacitor_fails():
+    block = flat_block(FLAT)
+    block["lines"] = [line for line in block["lines"] if not line.startswith("X30 ")]
+    with pytest.raises(netlist.NetlistError, match="auto-zero capacitor on sn"):
+        integ_loop.loop_nets(block, OUTPUTS)
 
+
+def test_integrator_with_two_summing_nodes_fails():
+    block = flat_block(FLAT)
+    block["lines"].append("X99 x1p stray sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+    with pytest.raises(netlist.NetlistError, match="summing node of x1p.*sp, stray"):
+        integ_loop.loop_nets(block, OUTPUTS)
+
+
+def test_gate_without_device_fails():
+    block = flat_block(FLAT)
+    block["lines"] = [line for line in block["lines"] if not line.startswith(("X27 ", "X28 "))]
+    with pytest.raises(netlist.NetlistError, match="no MOS gate sits on xra_gn"):
+        integ_loop.loop_nets(block, OUTPUTS)

@@ -12,7 +12,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ktc  # noqa: E402
 import netlist  # noqa: E402
 
-CASE = os.path.join(ROOT, "tests", "cases", "ktc_netlist.spice")
+FLAT = os.path.join(ROOT, "tests", "cases", "integ_flat.spice")
+HIERARCHICAL = os.path.join(ROOT, "tests", "cases", "integ_hier.spice")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def flat_block(path):
+    return netlist.flatten(netlist.read_subcircuits(path, ("integ1",)), "integ1")
 
 
 def test_noise_hand_value():
@@ -34,16 +40,48 @@ def test_terms_are_not_swapped():
     assert ktc.noise_v2(2.1e-12, 3.0e-12, 0.0) == pytest.approx(1.472e-10 + 0.515e-10, rel=2e-3)
 
 
-def test_parse_case():
-    with open(CASE) as handle:
-        blocks = netlist.subcircuits(handle.read())
-    sampling = ktc.mim_sizes(blocks["integ1"], "xcs")
-    assert sampling == {"p": [(8.2, 8.2), (8.2, 8.2)], "n": [(8.2, 8.2), (8.2, 8.2)]}
-    assert ktc.mim_sizes(blocks["ringamp"], "xcc")["p"] == [(27.3, 27.3)]
-    assert netlist.auto_zero_gates(blocks["ringamp"]) == {"sp": "gp", "sn": "gn"}
-    gates = ktc.gate_devices(blocks["ringamp"], "gp")
-    assert sorted(device[0] for device in gates) == ["xn1p", "xp1p"]
-    assert gates[1][3]["ad"] == "0.58"
+@pytest.mark.parametrize("path", [FLAT, HIERARCHICAL])
+def test_sampled_capacitors_by_net(path):
+    sampling, autozero, gate = ktc.sampled_capacitors(flat_block(path))
+    unit = (MIM, 8.2, 8.2)
+    # Two Cs1 units a side on the top plates; the integrating and load capacitors stay out
+    assert sampling == [[unit, unit], [unit, unit]]
+    assert autozero == [[(MIM, 27.3, 27.3)], [(MIM, 27.3, 27.3)]]
+    assert gate == "xra_gp"
+
+
+@pytest.mark.parametrize("path", [FLAT, HIERARCHICAL])
+def test_first_stage_devices(path):
+    block = flat_block(path)
+    stage = ktc.gate_devices(block, "xra_gp")
+    assert len(stage) == 2
+    assert sorted(device[2] for device in stage) == ["sky130_fd_pr__nfet_01v8_lvt",
+                                                     "sky130_fd_pr__pfet_01v8_lvt"]
+    assert all(device[1][1] == "xra_gp" for device in stage)
+    assert stage[0][3]["ad"] == "0.58"
+    lines = ktc.diode_connected(stage)
+    assert all(line.split()[1:3] == ["g", "g"] for line in lines)
+    assert {line.split()[3] for line in lines} == {"0", "vdd"}
+
+
+def test_unequal_sides_fail():
+    block = flat_block(FLAT)
+    block["lines"] = [line for line in block["lines"] if not line.startswith("X40 ")]
+    with pytest.raises(ktc.KtcError, match="Cs1 has 2 p and 1 n units"):
+        ktc.sampled_capacitors(block)
+
+
+def test_garbled_capacitor_fails():
+    block = flat_block(FLAT)
+    block["lines"] = [line.replace("l=8.2 w=8.2", "l=8.2") if line.startswith("X4 ") else line
+                      for line in block["lines"]]
+    with pytest.raises(ktc.KtcError, match="X4 has no w and l"):
+        ktc.sampled_capacitors(block)
+    block = flat_block(FLAT)
+    block["lines"] = [line.replace("w=8.2", "w=8.2q") if line.startswith("X5 ") else line
+                      for line in block["lines"]]
+    with pytest.raises(netlist.NetlistError, match="8.2q"):
+        ktc.sampled_capacitors(block)
 
 
 def test_spice_numbers():
@@ -55,8 +93,8 @@ def test_spice_numbers():
 
 def test_missing_subcircuit_fails(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt integ1 a b\n.ends\n")
-    with pytest.raises(netlist.NetlistError, match="ringamp"):
+    path.write_text(".subckt ringamp a b\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="integ1"):
         ktc.run("header.spice", str(path), str(tmp_path), 1.8)
 
 

@@ -11,17 +11,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from measure import (MeasureError, code_to_fs, ideal_code, loop_codes,  # noqa: E402
-                     quantizer_errors, read_table, rising_edges, threshold_distance,
-                     unfinished_conversions, window_mean_error)
+                     output_common_mode, quantizer_errors, read_table, rising_edges,
+                     threshold_distance, unfinished_conversions, window_mean_error)
 
 VDD = 1.8
 PERIOD = 100e-9
 STEP = 0.5e-9
 
 
-def waveforms(codes, ready=None, dout_lag=0.0, inputs=None):
+def waveforms(codes, ready=None, dout_lag=0.0, inputs=None, common=None):
     """Controller outputs for a code sequence; dout changes dout_lag after dv rises.
-    inputs gives (u, x1, x2) in FS for each sample, held from its phase 1 on."""
+    inputs gives (u, x1, x2) in FS for each sample, held from its phase 1 on. common gives the
+    (x1, x2) common-mode offsets in volts for each sample, held from its phase 1 to its capture;
+    from the capture on, both outputs sit 0.1 V higher."""
     ready = ready if ready is not None else [1] * len(codes)
     inputs = inputs if inputs is not None else [(2 * code - 15) / 15 for code in codes]
     time = np.arange(0, (len(codes) + 1) * PERIOD, STEP)
@@ -31,6 +33,7 @@ def waveforms(codes, ready=None, dout_lag=0.0, inputs=None):
     rdy = np.zeros_like(time)
     bits = {bit: np.zeros_like(time) for bit in range(4)}
     held = {name: np.zeros_like(time) for name in ("u", "x1", "x2")}
+    shift = {name: np.zeros_like(time) for name in ("x1", "x2")}
     for index, code in enumerate(codes):
         start = index * PERIOD
         capture = start + 60e-9
@@ -43,11 +46,16 @@ def waveforms(codes, ready=None, dout_lag=0.0, inputs=None):
         sample = inputs[index] if isinstance(inputs[index], tuple) else (inputs[index], 0, 0)
         for name, value in zip(("u", "x1", "x2"), sample):
             held[name][time >= start] = value
+        if common is not None:
+            for name, value in zip(("x1", "x2"), common[index]):
+                shift[name][time >= start] = value
+                shift[name][time >= capture] = value + 0.1
     table = {"time": time, "v(dv)": dv, "v(p1)": p1, "v(p3)": p3, "v(rdy)": rdy,
              **{f"v(dout{bit})": bits[bit] for bit in range(4)}}
     for name, path in (("u", "vin"), ("x1", "xcore.x1"), ("x2", "xcore.x2")):
-        table[f"v({path}p)"] = 0.9 + 0.4 * held[name]
-        table[f"v({path}n)"] = 0.9 - 0.4 * held[name]
+        offset = shift.get(name, 0.0)
+        table[f"v({path}p)"] = 0.9 + 0.4 * held[name] + offset
+        table[f"v({path}n)"] = 0.9 - 0.4 * held[name] + offset
     return table
 
 
@@ -148,6 +156,8 @@ def test_post_script_figures(tmp_path):
     assert float(figures["err_fs"]) == pytest.approx(0.0, abs=1e-6)
     assert figures["unfinished"] == "0"
     assert figures["quantizer_errors"] == "0"
+    assert float(figures["x1_cm_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["x2_cm_mv"]) == pytest.approx(0.0, abs=0.01)
 
 
 def test_post_script_fails_without_data(tmp_path):
@@ -190,3 +200,43 @@ def test_quantizer_ignores_codes_next_to_a_threshold():
     table = waveforms([9], inputs=[y])
     assert quantizer_errors(table, VDD, [9]) == 0
     assert quantizer_errors(table, VDD, [10]) == 0
+
+def common_mode_run(window_values, codes=100):
+    """Offsets of +-0.2 V in the first 32 samples and +0.5 V after the 96th, which the
+    window must leave out, and the given (x1, x2) pairs in turn inside it."""
+    common = [(0.2, -0.2)] * 32
+    common += [window_values[index % len(window_values)] for index in range(64)]
+    common += [(0.5, 0.5)] * (codes - 96)
+    return waveforms([8] * codes, common=common)
+
+
+def test_common_mode_window_and_instant():
+    # x1 alternates -20 and -24 mV, x2 sits at -60 mV; phase 3 sits 0.1 V higher, unread
+    offsets = output_common_mode(common_mode_run([(-0.020, -0.060), (-0.024, -0.060)]), VDD)
+    assert offsets["x1"] == pytest.approx(-0.022, abs=1e-6)
+    assert offsets["x2"] == pytest.approx(-0.060, abs=1e-6)
+
+
+def test_common_mode_keeps_sign_and_output():
+    offsets = output_common_mode(common_mode_run([(0.015, -0.040)]), VDD)
+    assert offsets["x1"] == pytest.approx(0.015, abs=1e-6)
+    assert offsets["x2"] == pytest.approx(-0.040, abs=1e-6)
+    offsets = output_common_mode(common_mode_run([(-0.040, 0.015)]), VDD)
+    assert offsets["x1"] == pytest.approx(-0.040, abs=1e-6)
+    assert offsets["x2"] == pytest.approx(0.015, abs=1e-6)
+
+
+def test_common_mode_differential_part_cancels():
+    table = waveforms([8] * 96, inputs=[(0.0, 0.3, -0.2)] * 96)
+    offsets = output_common_mode(table, VDD)
+    assert offsets["x1"] == pytest.approx(0.0, abs=1e-9)
+    assert offsets["x2"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_common_mode_needs_96_samples():
+    with pytest.raises(MeasureError, match="95 phase-1 samples"):
+        output_common_mode(waveforms([8] * 95), VDD)
+    table = waveforms([8] * 96)
+    del table["v(xcore.x2n)"]
+    with pytest.raises(MeasureError, match="x2n"):
+        output_common_mode(table, VDD)
