@@ -75,10 +75,16 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 crdy rdy 0 10f
 
+* The comparator's decisive signal is below what the step control keeps at the default trtol
+* of 7, which resolved up to 32 of the 46 conversions wrongly. With trtol = 1 the step control
+* alone gives the codes of a forced 50 ps step at all 36 threshold and mid-code points, at every
+* corner and temperature, in about half the time.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(sup) v(d3) v(d2) v(d1) v(d0) v(rdy) v(yfs)
-tran 50p 4600n
+tran 1n 4600n
 
 * read every conversion
 meas tran vddv find v(sup) at=1n

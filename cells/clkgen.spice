@@ -40,11 +40,14 @@ cwire_feedback2 feedback2 vssa 2f
 cwire_feedback3 feedback3 vssa 2f
 
 * Feedback delays
-* The 40 um poly and 4.7 um MIM give a gap of 1.2 ns at ff_hot and 2.6 ns at ss_cold.
+* The 40 um poly and 4.7 um MIM give gaps of 1.1 to 1.4 ns at ff_hot and 2.6 to 3.1 ns at
+* ss_cold. Phase 1's delay has a 5.6 um MIM, because its complement line, which carries the
+* bottom-plate pfets of the first integrator, rises last: with 4.7 um the gap to phase 2 was
+* 0.84 ns at ff_hot, -40 C.
 xdelay1_drive_n delay1_charge ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay1_drive_p delay1_charge ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay1_r delay1_charge delay1_slow vssa sky130_fd_pr__res_high_po w=0.35 l=40
-xdelay1_c delay1_slow vssa sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xdelay1_c delay1_slow vssa sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xdelay1_sense_n feedback1 delay1_slow vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay1_sense_p feedback1 delay1_slow vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay2_drive_n delay2_charge ph2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

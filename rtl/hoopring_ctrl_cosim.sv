@@ -27,4 +27,16 @@ module hoopring_ctrl_cosim (
     for (genvar i = 0; i < 15; i++)
         assign outputs[19 - i] = sel[i];
 
+    // Report progress every eight samples
+    // The flush is needed because ngspice's log is a file, which the simulator buffers.
+    int samples = 0;
+
+    always @(posedge outputs[0]) begin
+        samples = samples + 1;
+        if (samples % 8 == 0) begin
+            $display("hoopring_ctrl: sample %0d at %0d ns", samples, $time);
+            $fflush;
+        end
+    end
+
 endmodule
