@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoopring.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim unit loop sim signoff pending test clean
+.PHONY: all deps cosim unit loop sim signoff pending test clean layout png
 
 all: cosim
 
@@ -29,8 +29,19 @@ unit: deps
 	$(PYTHON) -m pytest -v tests
 
 # Run the whole loop on transistors at one corner
+# The run takes about 25 minutes, so follow the samples that the controller reports in its log.
 loop: deps cosim
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@rm -rf build/loop
+	@signoff sim --out build/loop $(CONFIG) loop --corner $(CORNER) & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null && ! ls build/loop/spec/loop/*/run.log >/dev/null 2>&1; do \
+	    sleep 2; \
+	done; \
+	log=$$(ls build/loop/spec/loop/*/run.log 2>/dev/null | head -n 1); \
+	if [ -n "$$log" ]; then \
+	    tail -n +1 -F --pid=$$pid "$$log" 2>/dev/null \
+	        | grep --line-buffered -o "hoopring_ctrl: sample [0-9]* at [0-9]* ns"; \
+	fi; \
+	wait $$pid
 
 # Run any bench at one corner: make sim BENCH=integ1_step CORNER=ss_cold
 sim: deps cosim
@@ -38,12 +49,42 @@ sim: deps cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Sign off every configuration
-signoff: deps cosim
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|signoff/scratch_*) continue ;; esac; \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+# The others run beside the modulator's, whose three loop runs set the time, and their logs are
+# printed when it ends.
+signoff: deps cosim layout
+	@mkdir -p build/logs
+	@pids=""; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|signoff/scratch_*|$(CONFIG)) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config (beside, log in build/logs/$$name.log)"; \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	signoff run $(CONFIG); status=$$?; \
+	for entry in $$pids; do \
+	    pid=$${entry%%:*}; name=$${entry#*:}; \
+	    wait $$pid; result=$$?; \
+	    echo "signoff run signoff/$$name.toml"; \
+	    cat build/logs/$$name.log; \
+	    [ $$result -eq 0 ] || status=$$result; \
+	done; \
+	exit $$status
+
+# Draw the first integrator
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "magic: drawing $@"
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Plot the layout for the docs
+png: doc/integ1_layout.png
+
+doc/integ1_layout.png: build/layout/integ1.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py build/layout/integ1.gds $@
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were built, with its cause and the fix. Figures are
-from schematic simulations at the corner named.
+from schematic simulations at the corner named, except under the layout of the first integrator,
+where they come from its extracted view.
 
 Ring amplifier
 --------------
@@ -57,12 +58,85 @@ Rejected output-stage sizes
    5.4 mV. Dead-zone resistors of 7 um cut the margin at ss_cold, 85 C, to 35 to 42 degrees, and
    13 um raised the tt, -40 C, step error to 2.1 mV.
 
-Step error at -40 C (open)
-   integ1_step still reads 1.86 mV at ss_cold, -40 C, and 2.57 mV at ff_hot, -40 C. Each 200 mV
-   step stops about 1 % short with about 0.5 mV left at the summing nodes, which is the dead zone
-   of the weak-inversion output stage at cold, and a further 0.8 mV is lost over phases 1 and 2.
-   The figure at ss_cold, -40 C, also moves by 1 to 2 mV with the simulator's step, because the
-   solver takes few points over the last nanoseconds of phase 3 there.
+Slow phase 3 at -40 C
+   At -40 C the weak-inversion output pair rested at 28 to 41 nA (ss, tt and ff, from its
+   balance point), against 330 to 690 nA at 85 C, because its current follows
+   exp((Vgs - Vth)/nVt) and both the thresholds and the dead zone move the wrong way at cold.
+   Phase 3 then crossed over at 4.6 MHz at ff_hot, -40 C, against 55 MHz at ss_cold, 85 C, and a
+   200 mV step stopped 1.6 mV short (ff_hot, -40 C; 0.98 mV at ss_cold, -40 C, measured from the
+   end of phase 2). Making the whole output stage stronger moves every corner alike and costs the
+   margin at ss_cold, 85 C. A long-channel LVT pair in parallel with the output pair rests near
+   its threshold, where its current moves far less with temperature (0.4 to 1.8 uA for a 0.42/2 um
+   nfet over every corner and both temperature ends, at the second stage's rest voltages). It is
+   switched on only where the loop needs it, and the weak pair alone sets the gaps. Five attempts
+   led there, all on the schematic:
+
+   1. An LVT 0.42/4 um pair, on in every phase but phase 2, with the 10 um dead-zone resistors:
+      0.027 mV at ff_hot, -40 C, and 0.37 mV at ss_cold, -40 C, but at ss_cold, 85 C, the gap
+      margin fell to -5 deg and phase 1 to 16 deg. Its 1.7 um2 gates put a pole on the second
+      stage's outputs near the crossover.
+   2. A 0.42/1 um pair, a quarter of that gate, on in the same phases: -1.6 deg in the gap at
+      ss_cold, 85 C (crossover 208 MHz) with 10 um resistors, 7.9 deg with 14 um. At -40 C it
+      settled to 0.06 mV (ff_hot) and 0.15 mV (ss_cold). Its current at 85 C raised the crossover
+      in the gaps.
+   3. The 0.42/1 um pair switched on in phase 3 only, 14 um resistors: 50 deg in the gap and 59
+      deg in phase 3 at ss_cold, 85 C, and 0.07 mV at ff_hot, -40 C. The weak pair alone then
+      left x1 5 % short of its value at the end of phase 1 at ff_hot, -40 C (the sampling kick of
+      the SAR and integ2 not yet recovered), and the phase-2 reset froze it: the loss of one
+      cycle reached 1.4 mV for 200 mV steps.
+   4. The weak pair made narrower rather than the dead zone longer: a 0.42 um pfet with 10 um
+      resistors gave 35 to 37 deg in the gap at ss_cold, 85 C, and 12 um with a 0.6 um pfet 43.4
+      deg. 13 um with a 0.6 um pfet gave 48.0 deg and was kept.
+   5. With the floor in phase 3 only, tt at -40 C showed a step-independent loss of 0.41 mV
+      (integ1_step loss_fixed_uv), which the 75 uV line cannot take: phase 1 ended with the error
+      of the weak pair's dead zone on the summing node. The floor now also runs in phase 1,
+      through 0.42/8 um switches that weaken it there: through 0.42/0.15 um switches phase 1 kept
+      only 28.8 deg at ss_cold, 85 C, through 0.42/4 um 45.3 deg, through 0.42/8 um 49.1 deg, and
+      the loss at tt, -40 C, fell to 22 uV.
+
+   The step error is now 0.43 mV at worst (ff_hot, 85 C), under 0.2 mV at the other eight points,
+   with integ1_pm at 47.9 deg and the gap at 47.8 deg at worst (both ss_cold).
+
+Wire-load estimates inside the drawn integ1
+   The ring amplifier held six ideal capacitors, which would fail the drawn integ1's LVS, and
+   deleting them would have stripped integ2 of its estimates on the first-stage gates, which it
+   could not reach. The ring amplifier now holds none, its gate nets gp and gn are ports, and
+   integ2 holds all ten of its estimates at its own level. integ1 holds no estimate; its wiring
+   comes from the extraction.
+
+Integrators
+-----------
+
+Second integrator settling
+   A scratch check had given 14.4 mV for an x2 step against the x1 sampled before it at
+   ss_cold, -40 C. The integ2_step bench, which measures each step from the end of phase 2 against
+   x1 at the fall of ph1e with integ2 fed by a first integrator and loaded by the SAR's x2 part,
+   read 0.74 mV on the design before this change at that point (0.2 ns maximum step), and 1.16
+   mV with the step taken from the end of the previous phase 3. x1 at the fall of ph1e stayed
+   within 0.7 mV of its nominal level. The 14.4 mV figure was therefore not reproduced; its deck
+   is not in the tree, so what it measured could not be checked.
+
+Limit of the second integrator's step row
+   A per-cycle error e of integ2 is referred to the input shaped once: V = U + z^-1 (1 - z^-1) E
+   + (1 - z^-1)^2 Q. If the whole error at a 100 mV step (x1 stays within about +-107 mV in the
+   loop) followed the step's sign, with the same factor of about two that the first integrator's
+   loss line allows for a sign-following error, it would cost about 2 pi^2/(3 OSR^3) e^2 = 2.5e-5 e^2
+   in band. Half of the 0.5e-10 V^2 line for integ2, the SAR and the comparator then allows
+   e = 1.0 mV, which is the row's limit. A part that scales with the step is only a gain error
+   of integ2, so the bound is conservative.
+
+Output common mode below VCM
+   In the loop at tt, x1 sat 20 mV and x2 61 mV below VCM at the end of phase 1, and at ff_hot
+   50 and 158 mV. Halving the top-plate and summing switches of integ2 moved x2 by only 1.5 mV,
+   but halving those of integ1 moved x1 by 9 mV and x2 by 22 mV. The pfet of integ1's top-plate
+   switch holds several times the channel charge of the nfet and leaves it on Cs1 (7 mV at tt
+   and 16 mV at ff_hot on Cs1 alone), which sets x1 low. integ2 then integrates the common mode
+   of x1 as well as its difference, because each Cs2 bottom plate goes to VCM in phase 3, and
+   only the slow common-mode feedback of its ring amplifier pulls x2 back. Joining the two Cs2
+   bottom plates in phase 3, in place of the two switches to VCM, took x2 to +11 mV at tt and
+   +17 mV at ff_hot in 47-sample runs, and lowered integ2's phase-3 common-mode margin at
+   ss_cold, 85 C, from 75 to 54 degrees. [Keep this sentence only once the integ2 change has
+   landed; until then write that the change is proposed.]
 
 SAR quantizer
 -------------
@@ -92,6 +166,14 @@ Time step of the comparator decision
    control keeps. The SAR decks use a 50 ps maximum step. With trtol = 1 the step control alone
    gave no wrong code.
 
+SAR deck run time
+   sar_levels forced a 50 ps step through 46 searches and took 6.1 CPU minutes a run, against
+   the 4 minutes that CI can give it. With trtol = 1 and the step left to the truncation-error
+   control it takes 3.3 minutes, and all 36 threshold and mid-code conversions give the same
+   codes at every corner and temperature. At ff_hot, 27 and 85 C, the two offset points 1 mV
+   either side of zero changed, and there the 50 ps run had given a code order that is not
+   monotonic.
+
 Clock generator
 ---------------
 
@@ -104,6 +186,70 @@ Helper subcircuits defined twice
    Inverter and NOR subcircuits kept inside cells/clkgen.spice were defined twice in the decks,
    because sign-off replaces only the listed cell's own subcircuit in an included file. clkgen is
    now written flat, in transistors.
+
+Non-overlap with the core as load
+   The short clkgen bench, with the core as load in place of lumped estimates and the
+   co-simulated controller as driver, gave 0.84 ns from phase 1 off to phase 2 on at ff_hot,
+   -40 C, under the 1 ns that the switches need. Phase 1's complement line carries the
+   bottom-plate pfets of the first integrator and rises last, while the delay that gates phase 2
+   starts from phase 1's own line. Phase 1's delay MIM is now 5.6 um in place of 4.7 um, which
+   gives 1.27 ns there and leaves the other gaps and the early-phase-1 lead as they were.
+
+Layout of the first integrator
+------------------------------
+
+Ring amplifier nets too long in the first layout
+   In the first cut, every local track of the amplifier row ran from its link at the row's left
+   end to the caps at its right end, and gp and dp lay on neighbouring tracks. dp carried 40 fF,
+   16 fF of it to gp, and integ1_step on the extracted block read 117 mV at tt, where the
+   schematic of the same cells read 0.33 mV. In the schematic, 40 fF from dp to ground alone
+   gave 8 mV. The amplifier's devices were regrouped around its links and its caps placed beside
+   them. Sensitive tracks got a free track between them, and no local track was extended to the
+   row's end. dp fell to 13 fF and the figure to 12 mV.
+
+Miller capacitance of the second stage
+   The links of bnp, bpp and mp stood next to dp's link, and the drain stubs of XN9/XP9 (dp
+   beside mp) ran side by side for 6.6 um. Between them, 1.9 fF from bnp and 1.5 fF from mp
+   reached dp, where the second stage's gain multiplies them. dp's link was moved away, dp's
+   tracks were put nearest the row, and every device was top-aligned in its row to keep drain
+   stubs short. dp to mp fell to 0.5 fF and the figure to 3.5 mV (with the ring amplifier before its fix for
+   -40 C).
+
+Integrator outputs side by side
+   The x1p and x1n tracks under the array rows were neighbours and coupled 85 fF. Placed 2 um
+   apart, they couple 44 fF.
+
+Phase lines beside the top-plate buses
+   The ph3 and ph3_b metal4 lines ran 4 um from the sp metal5 bus for its full 185 um. They
+   coupled 1.0 fF into sp against 0.1 fF into sn, and step_post reported a fixed loss of 885 uV
+   a cycle at tt (ring amplifier before its fix for -40 C). The lines were moved 12 um away with vssa and vdda between. With
+   the present ring amplifier the fixed loss at tt is 46 to 48 uV. The vcm feed from the dummy ring used to
+   cross the p side's XCC and XCL, and now runs along the axis.
+
+Row height
+   The switches' 6 um fingers set a 6 um row, so the amplifier's gate stubs were long. Folding
+   every device in the amplifier rows to fingers of 2 um or less cut dp from 11.0 to 9.6 fF and
+   integ1_step at tt from 1.45 to 0.87 mV. The long PT then needed a tap between it and PS
+   (Magic's LU.3: p-diffusion within 15 um of an n-tap).
+
+Resistor implant lost from the GDS
+   When the dead-zone resistors were subcells, Magic wrote their RPM implant (86/20) into no
+   cell, and they extracted as res_generic_po. Each resistor is now flattened into its row
+   (``flatten -doinplace``), which keeps the implant.
+
+MIM cell geometry
+   The kit's cap_mim_m3_1 cell brings the bottom plate up to a metal4 strip on its right even
+   with ``bconnect 0``. The first top-plate stubs and straps on that side crossed that strip or
+   came within 0.3 um of it (met4.2, met4.5a and met4.5b), so the straps now run in the gap to
+   the left of each column. Magic requires 1.34 um from a MIM to unrelated metal3 (capm.11).
+   This sets the 1.8 um turn of every top-plate stub and the 9.5 um pitch of the axis caps.
+   Magic also refuses a via4 over a MIM contact, so each dummy reaches the ring through its
+   bottom-plate strip. The generator limits a MIM to 30 um, so the script calls the generator's
+   draw procedure directly for XCL (31.6 um). Neither deck has a rule against that size.
+
+Gate stubs
+   A gate stub that started 0.1 um below its pad stood 0.03 um proud of the pad, and so 0.13 um
+   from the strip above it (met1.2). Stubs now start 0.15 um below the pad's top.
 
 Benches
 -------
@@ -150,3 +296,29 @@ Bench time-outs on a slower machine
    with 0.2 ns halved the SAR deck's time with the same codes at tt, ss_cold -40 C and ff_hot 85
    C, but it moved the near-zero decisions of the offset points at ff_hot 85 C, so the deck keeps
    50 ps.
+
+Step measured from the end of the previous phase 3
+   integ1_step took each step from the end of one phase 3 to the end of the next, so every entry
+   mixed two cycles' summing-node errors, and the 0.5 ns maximum step read 0.15 mV high at
+   ss_cold, -40 C. The deck now takes each step from the end of phase 2 of its own cycle, and the
+   residue table is the loss of one cycle (end of phase 2 to the end of the next phase 2), each
+   entry the third of three equal steps. At a 0.2 ns maximum step the figures have converged:
+   halving the step to 0.1 ns moved err_mv by 0.002 mV at ss_cold, -40 C (0.196 and
+   0.198 mV) and no entry of the loss table by more than 0.015 mV.
+
+Benches on the extracted first integrator
+   integ_loop, ktc and switch_ron found the ring amplifier by its instance XRA, Cs1 and Cc by
+   their instance names and the switches inside the integ1 subcircuit. The extracted integ1 is
+   flat and its devices are renumbered, so they found nothing there. Each block is now
+   flattened first, which leaves an extracted netlist as it is and names the inner nets of a
+   schematic by their path (xra_gp). Devices are then found by net. The summing node is the far
+   plate of the MIM on each output, the first-stage gate is the far plate of the MIM on the
+   summing node, the top plate is the net switched onto the summing node, and the ring
+   amplifier's capacitors are those reached from the gate nets without crossing a port or a
+   summing node. On the schematic every figure of integ1_loop and integ2_loop at tt, 85 C, and
+   of ktc and switch_ron at tt and ss_cold, is the same as before. The loop bench held its
+   capacitors in netlist order, which in a renumbered netlist can leave an auto-zero capacitor
+   unheld, so the auto-zero capacitors are now held first and the sense plates go to the p-side
+   gate, as the schematic order did. On an extraction of the drawn integ1, ktc stopped because
+   Magic names the rail as the drain of some first-stage devices, and either channel terminal
+   is now taken as the rail.

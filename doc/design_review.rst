@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it and reported the faults below, each with its failing case. A second
-set of cases (S1 to S4) came from a later reading of the plan and the specification. The table
-gives the severity, the fix, and the test or run that covers each finding today. A finding whose
-cover is not built yet says so.
+set of cases (S1 to S4) came from a later reading of the plan and the specification, and a review
+of the first landing, with simulations, gave R9 to R17. The table gives the severity, the fix,
+and the test or run that covers each finding today. A finding whose cover is not built yet says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +77,72 @@ cover is not built yet says so.
      - Cosmetic
      - None now. The row prints as unmet with its best figure.
      - The model bench's sndr_db at every corner. It is not built yet.
+   * - R9
+     - integ1_step took each step from the end of the previous phase 3, so each entry mixed two
+       cycles' summing-node errors (1.86 mV read at ss_cold, -40 C, where the settled state
+       gave 0.96 mV), and its 0.5 ns maximum step read 0.15 mV high.
+     - Blocks the specification
+     - Each step is measured from the settled state at the end of its own phase 2, at a 0.2 ns
+       maximum step at which the figure has converged. The loss table is the loss of one cycle,
+       each entry the last of three equal steps of each sign from 10 to 215 mV.
+     - integ1_step (``benches/step_post.py``) at every corner and temperature end, and the unit
+       tests of ``tests/test_step_post.py`` on a synthetic integrator with a known error.
+   * - R10
+     - The weak-inversion output stage of the ring amplifier rests at a few tens of nanoamperes
+       at -40 C, and a 200 mV step stopped 1.75 mV short at ff, -40 C.
+     - Blocks the specification
+     - A long-channel LVT floor pair beside the output pair, on in phase 3 and weakly in phase 1,
+       with longer dead-zone resistors and a narrower output pfet for margin at ss_cold, 85 C.
+     - integ1_step and integ1_loop at both temperature ends of every corner, and the same rows
+       of ``signoff/integ1.toml`` on the extracted block.
+   * - R11
+     - A loss that does not scale with the step passes integ1_step but fails 78 dB: 0.32 mV of it
+       costs about 73 dB.
+     - Blocks the specification
+     - integ1_step prints that part of the loss, extrapolated to a zero step from the 10 and
+       25 mV steps of each sign, and the project's own row holds it to 75 uV.
+     - Row integ1_loss at both temperature ends of every corner. The model's use of the worse
+       temperature end is not built yet and stands in signoff/pending.
+   * - R12
+     - The extracted integ1 is flat and renumbered, so benches that found devices by instance or
+       subcircuit name found nothing there.
+     - Blocks the specification
+     - integ_loop, ktc and switch_ron flatten every netlist and find their devices by net. The
+       planted auto-zero fault changes the layout script as well as the schematic.
+     - Unit tests on a flat, renumbered case and its hierarchical twin in ``tests/cases/``, and
+       integ1_pm and ktc_margin on the extracted view.
+   * - R13
+     - The ring amplifier's six ideal wire-load capacitors would fail integ1's LVS, and deleting
+       them would strip integ2 of estimates on nets that it cannot reach.
+     - Costs margin
+     - The ring amplifier and integ1 hold no ideal element. The first-stage gate nets are ports
+       of the ring amplifier, so integ2 holds all its estimates at its own level.
+     - LVS of integ1 in ``signoff/integ1.toml``, and integ2_pm with its estimates.
+   * - R14
+     - CI would take 80 to 95 minutes on 8 cores once the model, agreement and faults are added.
+     - Costs margin
+     - sar_levels leaves its step to the truncation-error control at trtol = 1 (same codes at
+       every threshold), and the configurations run side by side.
+     - The CI wall time and every bench's run time in the README.
+   * - R15
+     - x1 and x2 sat 22 and 60 mV below VCM in the loop at tt, and nothing bounded it.
+     - Costs margin
+     - The loop bench prints both common modes. The cause is the charge that integ1's top-plate
+       switch leaves on Cs1, and integ2 integrating the common mode of x1 through Cs2.
+     - Rows loop_x1_cm and loop_x2_cm at every corner. The fix for x2 is not made yet, and
+       loop_x2_cm stands in signoff/pending where it misses.
+   * - R16
+     - The clock generator's non-overlap was checked only outside CI, with 1.21 ns at ff_hot.
+     - Costs margin
+     - A short clkgen bench with the core as load and the co-simulated controller as driver.
+       Phase 1's delay capacitor grew to hold 1 ns there.
+     - Rows clkgen_gap_31, clkgen_gap_12, clkgen_gap_23, clkgen_gap_reset and clkgen_lead at
+       both temperature ends of every corner.
+   * - R17
+     - The controller drives the core through ideal bridge edges, not through the kit's cells.
+     - Costs margin
+     - The bridges will feed the kit's sky130_fd_sc_hd buffers at transistor level.
+     - Not built yet: it comes with the controller's flow and stands in signoff/pending.
    * - S1
      - One 200 mV step cannot show a residue that follows the sign of the step. Taken as
        0.9 mV times sign(u - v), it passes integ1_step but folds shaped noise into the band and
@@ -104,7 +171,6 @@ cover is not built yet says so.
        no sampling load. pm_deg is the lowest margin of phases 3 and 1, as the rows define it,
        and gap_pm_deg the lowest in the gap.
      - Rows integ1_pm and integ2_pm, and the project's own rows integ1_gap_pm and integ2_gap_pm.
-       integ1_gap_pm is missed at ss_cold, 85 C (36.6 degrees), and stands in signoff/pending.
    * - S4
      - An amplifier latched in a dead state at the end of the supply ramp stops changing when
        the ramp ends, so its settling time reads about 10 us and passes.
