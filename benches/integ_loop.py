@@ -11,13 +11,15 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, read_table
-from netlist import (NetlistError, amplifier_nets, command_environment, flatten, gate_nets,
-                     is_mos, join_instance, mims, read_subcircuits, split_instance,
-                     summing_nodes)
+from netlist import (NetlistError, amplifier_nets, command_environment, coupled_gates,
+                     flatten, gate_nets, is_mos, join_instance, mims, read_subcircuits,
+                     split_instance, summing_nodes)
 
-# The loop is opened at the ring amplifier's first-stage gates, which are only reachable inside
-# the netlist, so this bench rewrites a copy of it: the gates move to a new net that an ideal
-# inductor feeds with the DC level and a 1 F capacitor feeds with the AC injection.
+# The loop is opened in a copy of the netlist at the ring amplifier's second-stage gates. They
+# move to a new net that an ideal inductor feeds with the DC level and a 1 F capacitor with the
+# AC injection. The second-stage gate floats in the amplification phases, and in a drawn block
+# wiring from the output side reaches it, so a break at the first-stage gates would leave a
+# loop through the output stages closed.
 BREAK_HENRY = 1e9
 INJECT_FARAD = 1.0
 # The settled point keeps the charge that phase 2 left on every capacitor. An ideal inductor in
@@ -96,26 +98,44 @@ def hold_order(found, summing, gates):
     return sorted(enumerate(found), key=rank)
 
 
+def replica_load(index, nodes, model, parameters):
+    """A copy of a moved device that loads the return net as the device did. Its channel and
+    bulk terminals follow the original nets through ideal buffers, so its gate sees the same
+    Miller charge, and its current goes nowhere."""
+    lines = []
+    copies = []
+    for terminal, node in zip("dsb", [nodes[0], nodes[2], nodes[3]]):
+        copy = f"load{index}_{terminal}"
+        lines.append(f"eload{index}{terminal} {copy} 0 {node} 0 1")
+        copies.append(copy)
+    replica = [copies[0], nodes[1].lower(), copies[1], copies[2]]
+    return lines + [join_instance(f"Xload{index}", replica, model, parameters)]
+
+
 def open_block(block, outputs, held, name):
-    """A copy of the flat integrator opened at its first-stage gates, each amplifier capacitor
+    """A copy of the flat integrator opened at its second-stage gates, each amplifier capacitor
     held at its phase-2 voltage, and each summing node held to its output (the integrator at
     zero)."""
     summing, gates = loop_nets(block, outputs)
+    breaks = coupled_gates(block, gates)
     lines = []
+    loads = []
     moved = 0
     for line in block["lines"]:
         if line[0].lower() == "x":
             element, nodes, model, parameters = split_instance(line)
-            if is_mos(nodes, model) and nodes[1].lower() in gates:
+            if is_mos(nodes, model) and nodes[1].lower() in breaks:
+                loads += replica_load(moved, nodes, model, parameters)
+                moved += 1
                 nodes = list(nodes)
                 nodes[1] = nodes[1].lower() + "_in"
-                moved += 1
                 line = join_instance(element, nodes, model, parameters)
         lines.append(line)
     if moved < 2:
-        raise LoopError("no first-stage device gates the auto-zero capacitors")
+        raise LoopError("no second-stage device sits on the coupling capacitors")
+    lines += loads
 
-    for side, (node, output, gate) in enumerate(zip(summing, outputs, gates)):
+    for side, (node, output, gate) in enumerate(zip(summing, outputs, breaks)):
         lines += [f"lbreak{side} {gate} {gate}_in {BREAK_HENRY:g}",
                   f"cinject{side} {gate}_in loop_inject{side} {INJECT_FARAD:g}",
                   f"lintegrator{side} {node} {output} {HOLD_HENRY:g}"]
@@ -123,7 +143,7 @@ def open_block(block, outputs, held, name):
     # Hold each capacitor unless a path of holds already fixes its voltage, because a loop of
     # ideal sources is singular, and never tie the two sides' loops together.
     groups = Groups()
-    for node, output, gate in zip(summing, outputs, gates):
+    for node, output, gate in zip(summing, outputs, breaks):
         groups.join(node, output)
         groups.join(gate, gate + "_in")
     for index, (cap, first, second) in hold_order(capacitors(block, gates, summing), summing,
@@ -135,7 +155,7 @@ def open_block(block, outputs, held, name):
         groups.join(first, second)
         lines += [f"lhold{index} {first} hold{index} {HOLD_HENRY:g}",
                   f"vhold{index} hold{index} {second} {held[cap]:.6g}"]
-    return subcircuit(block, name, lines), gates
+    return subcircuit(block, name, lines), breaks
 
 
 def subcircuit(block, name, lines):
@@ -294,7 +314,8 @@ def main():
             held[name] = float(values[str(index)])
 
         # Open the loop of the block under test
-        opened, gates = open_block(flat, outputs, held, f"{block}_open")
+        opened, breaks = open_block(flat, outputs, held, f"{block}_open")
+        print(f"integ_loop: loop opened at {' '.join(breaks)}", file=sys.stderr)
 
         figures = {}
         worst = {}
@@ -303,7 +324,7 @@ def main():
                 label = f"{phase_name}_{mode}"
                 deck = [f"* {block} loop, {label}", ".global loop_inject0 loop_inject1"] + top \
                     + [opened] + bench(block, phases, mode, vdd) \
-                    + analysis(gates, mode) + [".end"]
+                    + analysis(breaks, mode) + [".end"]
                 run_folder, _ = simulate(folder, label, deck)
                 table = read_table(os.path.join(run_folder, "loop.dat"))
                 loop = table["loop_re"] + 1j * table["loop_im"]

@@ -227,6 +227,25 @@ def gate_nets(block, summing, outputs):
     return gates
 
 
+def coupled_gates(block, gates):
+    """For each first-stage gate net, the second-stage gate net: the far plate of the coupling
+    capacitor on the first stage's output, where a MOS gate sits."""
+    ports = set(block["ports"])
+    found = []
+    for gate in gates:
+        outputs = {node for _, nodes, model, _ in devices(block)
+                   if is_mos(nodes, model) and nodes[1] == gate
+                   for node in (nodes[0], nodes[2]) if node not in ports and node != gate}
+        output = _one(outputs, f"first-stage output on {gate}")
+        coupled = _one(far_plates(block, output, ports | {gate}),
+                       f"coupling capacitor on {output}")
+        if not any(is_mos(nodes, model) and nodes[1] == coupled
+                   for _, nodes, model, _ in devices(block)):
+            raise NetlistError(f"no MOS gate sits on {coupled}, the far plate of {output}")
+        found.append(coupled)
+    return found
+
+
 def channel_neighbours(block, net):
     """Nets that a MOS channel joins to net, each with the gate nets that switch it."""
     found = {}

@@ -13,6 +13,15 @@ OUTPUT_VOLTS = 0.010
 SPAN = 1e-6
 
 
+def inner_column(table, block, net):
+    """An amplifier net by its schematic path, or as an extracted block names it (xra_ap)."""
+    names = [f"v({block}.xra.{net})", f"v({block}.xra_{net})"]
+    for name in names:
+        if name in table:
+            return column(table, name)
+    raise MeasureError(f"column {names[0]} is missing, and so is {names[1]}")
+
+
 def figures(table):
     """Settling of each amplifier's supply current and auto-zeroed outputs to the settled copy."""
     time = column(table, "time")
@@ -27,8 +36,8 @@ def figures(table):
         results[f"{amplifier}_current_ua"] = final_value(time, ramped, SPAN) * 1e6
         results[f"{amplifier}_settled_current_ua"] = settled * 1e6
         for side in ("ap", "an"):
-            target = final_value(time, column(table, f"v({block}s.xra.{side})"), SPAN)
-            wave = column(table, f"v({block}r.xra.{side})")
+            target = final_value(time, inner_column(table, f"{block}s", side), SPAN)
+            wave = inner_column(table, f"{block}r", side)
             moments.append(settle_time(time, wave, target, OUTPUT_VOLTS))
             results[f"{amplifier}_{side}_offset_mv"] = (final_value(time, wave, SPAN) - target) * 1e3
         results[f"{amplifier}_settle_us"] = max(moments) * 1e6

@@ -322,3 +322,24 @@ Benches on the extracted first integrator
    gate, as the schematic order did. On an extraction of the drawn integ1, ktc stopped because
    Magic names the rail as the drain of some first-stage devices, and either channel terminal
    is now taken as the rail.
+
+Loop break of the extracted first integrator
+   On the extracted integ1 the loop bench read -141 at 1 kHz in phase 3, the sign of positive
+   feedback, where the schematic reads +71 dB. The nets, the held capacitors, the phase-2
+   voltages and the phase-3 operating point were the same as on the schematic. The
+   second-stage gate of the ring amplifier floats in the amplification phases, and in the
+   layout it picks up under 2 fF a side of wiring capacitance from gp, the sense plate, the
+   summing node and the output. With the loop opened at gp those nets carry the returned
+   signal, so they formed a second loop through the second and output stages with a gain of
+   about 12 and no inversion. That loop bypassed the break, and it turned the forward path
+   over. Removing those 8 wire capacitors restored the sign, and removing the 49 capacitors on
+   gp and gn did not. The bench now opens the loop at the second-stage gates, which every
+   loop through the first stage and the output stages crosses. Each moved device leaves a replica on the
+   return net, with its other terminals copied through ideal buffers, so the return net keeps
+   its gate and Miller load. On the schematic this break reads 3 to 6 degrees more than the
+   first-stage break (integ1_pm 68.7 against 65.3 degrees at tt, -40 C), because the second
+   stage's Miller loop is no longer closed inside the forward path.
+
+Probes into the extracted first integrator
+   signoff maps a schematic probe such as v(xint1r.xra.ap) onto the flat net xint1r.xra_ap,
+   and the written column keeps the mapped name. The start-up script takes either name.

@@ -15,6 +15,7 @@ import netlist  # noqa: E402
 
 FLAT = os.path.join(ROOT, "tests", "cases", "integ_flat.spice")
 HIERARCHICAL = os.path.join(ROOT, "tests", "cases", "integ_hier.spice")
+WIRED = os.path.join(ROOT, "tests", "cases", "integ_wired.spice")
 OUTPUTS = ("x1p", "x1n")
 FREQUENCY = np.logspace(1, 10, 901)
 
@@ -111,24 +112,95 @@ def test_extracted_and_schematic_give_the_same_nets():
     assert not any("x1p" in pair or "x1n" in pair for pair in plates)
 
 
-def test_open_block_moves_only_the_first_stage_gates():
-    block = flat_block(FLAT)
+def opened_lines(path):
+    block = flat_block(path)
     summing, gates = integ_loop.loop_nets(block, OUTPUTS)
     held = {name: 0.01 * (index + 1) for index, (name, *_)
             in enumerate(integ_loop.capacitors(block, gates, summing))}
     text, opened = integ_loop.open_block(block, OUTPUTS, held, "integ1_open")
-    lines = text.splitlines()
+    return text.splitlines(), opened
+
+
+def mos_lines(lines):
+    """(name, drain, gate, source, bulk) of every MOS line."""
+    found = []
+    for line in lines:
+        if line.startswith(("X", "x")):
+            name, nodes, model, _ = netlist.split_instance(line)
+            if netlist.is_mos(nodes, model):
+                found.append((name, *nodes))
+    return found
+
+
+def test_open_block_moves_only_the_second_stage_gates():
+    lines, opened = opened_lines(FLAT)
     assert lines[0].split()[:2] == [".subckt", "integ1_open"]
-    assert opened == ["xra_gp", "xra_gn"]
-    moved = [line.split()[0] for line in lines if " xra_gp_in " in line + " "
-             and line.startswith("X")]
-    assert moved == ["X14", "X15"]
-    # The auto-zero switch keeps the gate net on its channel
+    assert opened == ["xra_dp", "xra_dn"]
+    moved = [name for name, drain, gate, source, bulk in mos_lines(lines) if gate.endswith("_in")]
+    assert moved == ["X18", "X25"]
+    # The first stage and the auto-zero switch stay on the gate net
+    assert any(line.startswith("X14 xra_ap xra_gp vssa vssa ") for line in lines)
     assert any(line.startswith("X16 xra_gp ph2 xra_ap ") for line in lines)
-    assert "lbreak0 xra_gp xra_gp_in 1e+09" in lines
-    assert "lbreak1 xra_gn xra_gn_in 1e+09" in lines
+    assert "lbreak0 xra_dp xra_dp_in 1e+09" in lines
+    assert "lbreak1 xra_dn xra_dn_in 1e+09" in lines
     assert "lintegrator0 sp x1p 1e+09" in lines
     assert "lintegrator1 sn x1n 1e+09" in lines
+
+
+def test_second_stage_gates_in_every_netlist():
+    for path in (FLAT, HIERARCHICAL, WIRED):
+        block = flat_block(path)
+        summing, gates = integ_loop.loop_nets(block, OUTPUTS)
+        assert netlist.coupled_gates(block, gates) == ["xra_dp", "xra_dn"]
+
+
+def test_wired_block_opens_past_its_wiring():
+    # Wire capacitors from gp, sp, x1p and the sense plate reach the floating second-stage
+    # gate, so a break at gp would leave the output stages in a loop of their own.
+    lines, opened = opened_lines(WIRED)
+    assert opened == ["xra_dp", "xra_dn"]
+    devices = mos_lines(lines)
+    moved = [name for name, drain, gate, source, bulk in devices if gate.endswith("_in")]
+    assert moved == ["X18", "X25", "X50", "X51"]
+    assert any(line.startswith("X14 xra_ap gp vssa vssa ") for line in lines)
+    for wire in ("Cw9 gp xra_dp", "Cw10 xra_cp xra_dp", "Cw11 x1p xra_dp", "Cw12 sp xra_dp"):
+        assert any(line.startswith(wire + " ") for line in lines)
+
+
+def test_return_net_drives_only_replica_loads():
+    lines, opened = opened_lines(WIRED)
+    copies = {}
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("eload"):
+            assert words[2:] == ["0", words[3], "0", "1"]
+            copies[words[1]] = words[3]
+    loads = [device for device in mos_lines(lines) if device[2] in opened]
+    assert [device[0] for device in loads] == ["Xload0", "Xload1", "Xload2", "Xload3"]
+    for name, drain, gate, source, bulk in loads:
+        assert {drain, source, bulk} <= set(copies)
+    # The rail-as-drain finger keeps its own terminal order and size in its replica
+    replica = next(line for line in lines if line.startswith("Xload2 "))
+    name, nodes, model, parameters = netlist.split_instance(replica)
+    assert [copies[node] if node in copies else node for node in nodes] == \
+        ["vdda", "xra_dp", "xra_bpp", "vdda"]
+    assert model == "sky130_fd_pr__pfet_01v8_lvt" and "w=0.84" in parameters
+
+
+def test_missing_coupling_capacitor_fails():
+    block = flat_block(WIRED)
+    block["lines"] = [line for line in block["lines"] if not line.startswith("X26 ")]
+    summing, gates = integ_loop.loop_nets(block, OUTPUTS)
+    with pytest.raises(netlist.NetlistError, match="coupling capacitor on xra_an"):
+        netlist.coupled_gates(block, gates)
+
+
+def test_second_stage_gate_without_device_fails():
+    block = flat_block(WIRED)
+    block["lines"] = [line for line in block["lines"] if not line.startswith(("X25 ", "X51 "))]
+    summing, gates = integ_loop.loop_nets(block, OUTPUTS)
+    with pytest.raises(netlist.NetlistError, match="no MOS gate sits on xra_dn"):
+        netlist.coupled_gates(block, gates)
 
 
 def held_pairs(text):

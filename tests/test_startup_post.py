@@ -79,3 +79,20 @@ def test_worst_amplifier_in_either_order():
         results = figures(columns)
         assert results["settle_us"] == pytest.approx(17, abs=0.01)
         assert min(results["ra1_settle_us"], results["ra2_settle_us"]) < 10
+
+
+def test_extracted_first_integrator_names():
+    # An extracted integ1 is flat, so its amplifier nets come back as xint1r.xra_ap
+    columns = table(ramp_to(80e-6, 10e-6), 80e-6, ramp_to(0.9, 10e-6), 0.9)
+    for copy in ("xint1r", "xint1s"):
+        for side in ("ap", "an"):
+            columns[f"v({copy}.xra_{side})"] = columns.pop(f"v({copy}.xra.{side})")
+    results = figures(columns)
+    assert results["settle_us"] == pytest.approx(0.89 / 0.9 * 10, abs=0.01)
+
+
+def test_extracted_name_missing_fails():
+    columns = table(ramp_to(80e-6, 10e-6), 80e-6, ramp_to(0.9, 10e-6), 0.9)
+    del columns["v(xint1r.xra.ap)"]
+    with pytest.raises(MeasureError, match="xra.ap.*xra_ap"):
+        figures(columns)
