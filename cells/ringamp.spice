@@ -14,7 +14,8 @@ XP1p ap gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 
 * couple into the second stage, 12.5 fF against about 5 fF of gate
 * The small coupling cap trims the loop gain, which holds the phase margin at 85 C.
-XCDp ap dp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* Top plate on dp, so that the bottom plate's capacitance to the substrate loads ap instead.
+XCDp dp ap sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * second stage, dead-zone resistor split at its midpoint
 XN2p bnp dp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,7 +81,8 @@ XP1n an gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 
 * couple into the second stage, 12.5 fF against about 5 fF of gate
 * The small coupling cap trims the loop gain, which holds the phase margin at 85 C.
-XCDn an dn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* Top plate on dn, so that the bottom plate's capacitance to the substrate loads an instead.
+XCDn dn an sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * second stage, dead-zone resistor split at its midpoint
 XN2n bnn dn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

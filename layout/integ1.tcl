@@ -526,7 +526,7 @@ proc build_amp_row {s} {
     set base [expr {$amp_height + 1.0 + $pitch * 27}]
     set places [list \
         $autozero_cap [expr {$core - 0.55 - $autozero_cap / 2.0}] s$s g$s \
-        2.5 [expr {$core + 4.0}] a$s d$s \
+        2.5 [expr {$core + 4.0}] d$s a$s \
         31.6 [expr {$width - 17.0}] x1$s vssa]
     foreach {w cx top bottom} $places {
         set cy [expr {$base + $w / 2.0 + 0.3}]
