@@ -89,14 +89,22 @@ took up to 7.9 minutes a run in CI); the design notes give the reasons and the f
 ## Running it
 
 You need the tools of this machine's image: ngspice 45 with its XSPICE code models and the
-Icarus shim (`ivlng.so`), Icarus Verilog, Python 3 with pip, the SKY130 PDK under `$PDK_ROOT`,
-and `signoff`. `signoff` is the project's sign-off: it runs every bench at its corners and holds
+Icarus shim (`ivlng.so`), Icarus Verilog, Magic, netgen and KLayout, Python 3 with pip, the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off: it runs every bench at its corners and holds
 each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Run the whole modulator on transistors at the typical corner (the controller is co-simulated):
 
     make loop
+
+A run takes about 25 minutes of one core, and the controller reports every eighth sample as it
+goes (`hoopring_ctrl: sample 8 at 1305 ns`).
+
+Draw the first integrator (Magic, about 3 s) and plot it:
+
+    make layout
+    make png
 
 Pass the tests (unit tests of the measurement code, then `signoff run` on every configuration
 in `signoff/`, then the list of open items):
@@ -112,11 +120,12 @@ co-simulation image first. You can run one bench at one corner with
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file as a SPICE subcircuit: `ringamp`, `integ1`, `integ2`, `sar`, `clkgen`, and the analog top `hoopring_core` |
+| `layout/` | `integ1.tcl`, the Magic script that draws the first integrator, and `png.py`, which plots it |
 | `rtl/` | The controller (`hoopring_ctrl.sv`), its co-simulation wrapper and its ngspice subcircuit |
 | `benches/` | ngspice decks and the Python measurement scripts that sign-off runs |
-| `signoff/` | `hoopring.toml`, the locked limits and `pending`, the list of open items |
-| `tests/` | Unit tests of the measurement code, with their input cases in `tests/cases/` |
-| `doc/` | The design review, the design notes |
+| `signoff/` | `hoopring.toml` (the modulator), `integ1.toml` (the drawn first integrator), their locked limits, and `pending`, the list of open items |
+| `tests/` | Unit tests of the measurement code, with their input cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | The design review, the design notes, the layout plot |
 
 The design review (`doc/design_review.rst`) lists every finding against the plan with the test
 or run that covers it, and the design notes (`doc/design_notes.rst`) keep each design failure
