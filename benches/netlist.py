@@ -214,15 +214,18 @@ def summing_nodes(block, outputs):
             for output in outputs]
 
 
+def _require_gate(block, net, plate):
+    if not any(is_mos(nodes, model) and nodes[1] == net for _, nodes, model, _ in devices(block)):
+        raise NetlistError(f"no MOS gate sits on {net}, the far plate of {plate}")
+
+
 def gate_nets(block, summing, outputs):
     """For each summing node, the far plate of its auto-zero capacitor, where a MOS gate sits."""
     excluded = set(block["ports"]) | set(outputs) | set(summing)
     gates = []
     for node in summing:
         gate = _one(far_plates(block, node, excluded), f"auto-zero capacitor on {node}")
-        if not any(is_mos(nodes, model) and nodes[1] == gate
-                   for _, nodes, model, _ in devices(block)):
-            raise NetlistError(f"no MOS gate sits on {gate}, the far plate of {node}")
+        _require_gate(block, gate, node)
         gates.append(gate)
     return gates
 
@@ -239,9 +242,7 @@ def coupled_gates(block, gates):
         output = _one(outputs, f"first-stage output on {gate}")
         coupled = _one(far_plates(block, output, ports | {gate}),
                        f"coupling capacitor on {output}")
-        if not any(is_mos(nodes, model) and nodes[1] == coupled
-                   for _, nodes, model, _ in devices(block)):
-            raise NetlistError(f"no MOS gate sits on {coupled}, the far plate of {output}")
+        _require_gate(block, coupled, output)
         found.append(coupled)
     return found
 
