@@ -251,6 +251,74 @@ Gate stubs
    A gate stub that started 0.1 um below its pad stood 0.03 um proud of the pad, and so 0.13 um
    from the strip above it (met1.2). Stubs now start 0.15 um below the pad's top.
 
+Why the extracted integrator settles short at ff_hot, 85 C (open)
+   Short runs of the extracted step deck (its first four cycles in ngspice, maximum step 0.2 ns,
+   the same worst step error as the full deck, 13.61 against 13.6 mV) show the summing-node
+   difference falling from 40 mV 10 ns into phase 3 to 6 mV at its end, with a time constant of
+   about 14 ns against about 6 ns on the schematic. Only the side whose output rises is slow.
+   Its pull-up, the regular-threshold pfet XP3p, is driven only to bpp = 1.15 to 1.23 V against
+   a 1.98 V supply during the tail, because ap sits 95 to 145 mV above its rest level but dp
+   only 45 to 70 mV. The coupling into the second stage keeps about 0.48 of ap's swing, where
+   the schematic keeps about 0.71: dp carries 9.6 fF of wiring against the 12.5 fF XCD.
+
+What on dp costs what
+   Groups of wiring capacitors were deleted from the ff_hot 85 C netlist and the short deck
+   rerun. With none deleted it reads 13.6 mV. Without dp to bnp, bpp and mp (1.2 fF, multiplied
+   by the second stage's gain) it reads 6.5 mV, without dp to gp (1.5 fF) 10.7 mV, and without
+   dp to the supplies and ph2/ph2_b (3.8 fF) 7.7 mV. A larger XCD in the same netlist gave 7.8
+   mV at 3.0 um, 4.8 at 3.5, 3.2 at 4.0, 1.9 at 5.0, 1.5 at 6.0 and 1.4 at 7.0 um. With XCD at
+   4.0 um, deleting the wiring on gp/gn as well gave 2.6 mV, and on sp, sn, tp and tn 2.1 mV. A
+   larger XCL made it worse (17.2 mV at 36 um, 21.9 mV at 40 um). With all of dp's wiring
+   removed the figure is still 2.2 mV, so the row cannot be met at this point through dp alone.
+
+Wiring on x1p/x1n balances the gain
+   Deleting the wiring on x1p/x1n (with XCD at 4.0 um) raised the figure from 3.2 to 10.0 mV.
+   That wiring holds Magic's metal4-over-metal3 artefact between sp and x1p (105 fF), which
+   balances the one between tp and the unit bottom plates (102 fF). Removed alone, it leaves a
+   gain error of about 5 %.
+
+XCD cannot grow
+   A larger coupling cap raises the loop gain on the schematic, where the margins are thin. With
+   XCD at 5.0 um the schematic read integ1_pm 38.3 deg at ss_cold -40 C (phase 1, common mode)
+   and integ1_gap_pm 40.6 deg at ss_cold 85 C. At 3.0 um it read 44.3 and 45.2 deg. Both runs
+   opened the loop at the first-stage gates, where the bench read 47.9 and 47.8 deg on the 2.5
+   um design. XCD stays at 2.5 um.
+
+Coupling cap turned
+   The kit's MIM cell puts its metal3 bottom plate over the substrate, and XCD had it on dp. XCD
+   was turned, so its top plate is on dp and its bottom plate on ap. dp to vssa fell from 2.96
+   to 2.19 fF. The short deck read 12.0 mV at ff_hot 85 C (13.6 before) and 0.70 mV at tt 27 C.
+   The full extracted runs read 12.05 mV at ff_hot 85 C, 0.703 mV at tt 27 C and 0.182 mV at
+   ss_cold -40 C. The schematic does not change, because the model has no plate order.
+
+Auto-zero cap turned, and taken back
+   Turning XCC as well put its bottom plate, 11 fF to the substrate, on the summing node, and gp
+   to vssa fell from 22.0 to 10.9 fF. But the full extracted runs read 1.114 mV at tt 27 C
+   (missed, 0.868 before), 0.925 mV and 198 uV at ss_cold -40 C, and 12.4 mV at ff_hot 85 C.
+   With XCC alone turned, the short deck read 1.31 mV at tt 27 C and 13.95 mV at ff_hot 85 C.
+   XCC keeps sp on its top plate.
+
+Spacing between the gp and dp links
+   The space between the two links was widened from 0.8 to 2.4 um. dp to gp stayed at 1.35 fF
+   and dp to vssa rose by 0.15 fF, so that coupling is not at the links. The change was taken
+   back.
+
+Common-mode margin on the extracted view (open)
+   In the extracted phase-1 common-mode loop deck at ss_cold -40 C (both caps turned), deleting
+   groups of wiring capacitors and rerunning the AC sweep gave these margins: none 34.7 deg, the
+   wiring on cp/cn 59.2 deg, cp/cn to the second-stage outputs bnp, bpp, bnn and bpn alone (1.1
+   and 0.7 fF a side) 57.1 deg, the second-stage nets 56.2 deg, gp/gn 40.7 deg, cp/cn to gp/gn
+   35.0 deg, x1p/x1n 34.3 deg. On the final layout the same deck reads 29.2 deg, and 51.7 deg
+   without cp/cn to bnp, bpp, bnn and bpn. The sense plate follows the output in phases 1 and 3,
+   so its coupling into the second stage's outputs closes a local loop around the output stage.
+   The cp tracks must be moved away from the bnp and bpp tracks (they are neighbours among both
+   the gate and the drain tracks of the amplifier row). A first try moved cp/cn to new tracks
+   beyond all others (gate track 23, drain track 25). It was DRC-clean and LVS-matched, and cp
+   to bnp fell below 0.9 fF, but cp to bpp rose from 0.67 to 0.90 fF (through its link) and cp
+   picked up 2.05 fF to sp. The extracted loop at ss_cold read integ1_pm 33.3 deg at -40 C and
+   integ1_gap_pm 28.8 deg at 85 C (29.2 and 27.2 deg without the move). The step was not run on
+   it, and the move was taken back, so that the figures here belong to the layout handed over.
+
 Benches
 -------
 

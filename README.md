@@ -29,44 +29,59 @@ V = U + (1 - z^-1)^2 Q.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from the
-`signoff run` of `make test` in CI, at the worst corner and temperature of the row. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+The figures below come from the `signoff run` of `make test` in a run of `.ci/run` on a clean
+clone with an empty HOME, at the worst corner and temperature of the row. Every bench of the
+modulator's configuration simulates the schematic netlists, because the drawn first integrator
+is not back in the loop yet (see Layout). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 85 C, low R and C); rows with temperature points run -40, 27 and 85 C at each corner.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| loop_typ | at most 0.015 FS | 0.0000 FS | tt | met |
-| loop_corners | at most 0.015 FS | 0.0021 FS | ff_hot (0.0000 at tt and ss_cold) | met |
-| power | at most 1.0 mW | 0.735 mW | tt | met |
-| integ1_step | at most 1.0 mV | 2.56 mV | ff_hot, -40 C | missed (1.86 mV at ss_cold, -40 C; met at the other seven points) |
-| integ1_pm | at least 45 deg | 58.0 deg | ss_cold, 85 C | met |
-| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.52 to +0.46 mV | tt | met |
-| ktc_margin | at least 6 dB | 6.46 dB | ff_hot | met |
-| integ2_pm | at least 45 deg | 55.6 deg | ss_cold, 85 C | met |
-| startup | at most 15 us | 9.88 us | ss_cold, -40 C | met |
-| model_sndr, model_dwa, agreement | | | | not built (the model) |
-| model_sndr_86, model_sfdr_90 (stretch) | | | | not built (the model) |
-| ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | | | not built (the controller's bench and flow) |
+| Row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| loop_typ | at most 0.015 FS | 0.0000 FS | tt | schematic | met |
+| loop_corners | at most 0.015 FS | 0.0021 FS | ff_hot (0.0000 at tt and ss_cold) | schematic | met |
+| power | at most 1.0 mW | 0.735 mW | tt | schematic | met |
+| integ1_step | at most 1.0 mV | 0.434 mV | ff_hot, 85 C (0.196 mV at ss_cold, -40 C) | schematic | met |
+| integ1_step (drawn block, `signoff/integ1.toml`) | at most 1.0 mV | 12.05 mV | ff_hot (0.703 mV at tt, 0.182 mV at ss_cold) | extracted integ1, integ2 as schematic load | missed |
+| integ1_pm | at least 45 deg | 50.8 deg | ss_cold, -40 C | schematic | met |
+| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.46 to +0.43 mV | tt | schematic | met |
+| ktc_margin | at least 6 dB | 6.46 dB | ff_hot | schematic | met |
+| integ2_pm | at least 45 deg | 52.5 deg | ss_cold, 85 C | schematic | met |
+| startup | at most 15 us | 9.88 us | ss_cold, -40 C | schematic | met |
+| model_sndr, model_dwa, agreement | | | | | not built (the model) |
+| model_sndr_86, model_sfdr_90 (stretch) | | | | | not built (the model) |
+| ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | | | | not built (the controller's bench and flow) |
 
 The project's own rows guard cases that the locked rows could miss:
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | met |
-| loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | met |
-| sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | met |
-| sar_done (slowest search from the rise of phase 2) | at most 30 ns | 16.8 ns | ss_cold, -40 C | met |
-| integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 36.6 deg | ss_cold, 85 C | missed |
-| integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 50.9 deg | ss_cold, 85 C | met |
+| Row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | schematic | met |
+| loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | schematic | met |
+| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -46.8 mV | ff_hot (-22.7 at tt, -9.6 at ss_cold) | schematic | met |
+| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -149.0 mV | ff_hot (-67.9 at tt, -24.6 at ss_cold) | schematic | missed |
+| integ1_loss (step-independent loss of one cycle) | at most 75 uV | 49.5 uV | ff_hot, 27 C | schematic | met |
+| integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 51.2 deg | ss_cold, 85 C | schematic | met |
+| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | 0.434 mV | ff_hot, 85 C | schematic | met |
+| integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 65.2 deg | ss_cold, 85 C | schematic | met |
+| sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | schematic | met |
+| sar_done (slowest search from the rise of phase 2) | at most 30 ns | 16.6 ns | ss_cold, -40 C | schematic | met |
+| clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | 1.06 ns (gap_23) | ff_hot, -40 C | schematic | met |
+| clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | 0.84 ns | ff_hot, -40 C | schematic | met |
 
 Every row that is missed or not built stands in `signoff/pending` with its reason, so the
 verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`. The power at tt is drawn from VDDA and the three
 reference pins. Beside it, VDDD draws 0.40 uW in the loop run, which is only clkgen's input
 receivers, because the co-simulated controller draws no current.
 
-Two decks that are no rows give figures of the design review (schematic, `signoff sim` at
-ss_cold):
+Each integrator step is measured from the settled state at the end of its own phase 2. The
+step benches also print the loss of one cycle against step size and sign (10 to 215 mV for the
+first integrator, 10 to 150 mV for the second), each entry the last of three equal steps, for the
+model that is not built yet.
+
+Two decks that are no rows give figures of the design review. `signoff run` does not run them,
+because no row uses them. The switch figures are from `signoff sim` at ss_cold on the schematic
+after the benches learnt to find their devices by net, and the SAR figures from the landing
+before, with the same SAR:
 
 | Deck | Figure | Value | Plan |
 |---|---|---|---|
@@ -75,16 +90,111 @@ ss_cold):
 | sar_zero | code for a zero input on all three inputs | 7 | a neighbour of mid-scale |
 | sar_zero | search time from the rise of phase 2 | 19.5 ns | at most 30 ns |
 
-Run time, on a machine of 8 cores at 2.0 GHz: the whole of `.ci/run` took 29.9 minutes (1793 s),
-just within the plan's 30 minutes. Its `signoff run` took 29.7 minutes, set by the three loop
-runs, which took 28.0 (tt), 29.7 (ss_cold) and 27.2 (ff_hot) minutes of one core each while the
-other benches ran beside them. The benches' run times add up to about 200 minutes (loop 85,
-sar_levels 67, startup 16, integ1_step 16, the rest 19). A loop run (96 cycles after a 0.5 us
-reset) at tt took 21.5 CPU minutes (1288 s) on that machine beside five other runs, four times
-the plan's 5 minutes. That miss stands in `signoff/pending`. On a 2-core machine the same CI
-should take some 100 minutes, an estimate that was not run. The loop deck runs with KLU and
-device bypass, and the time-outs are 60 minutes for the loop and 15 for the SAR deck (which
-took up to 7.9 minutes a run in CI); the design notes give the reasons and the figures.
+## Run time
+
+On this machine (8 cores), the whole of `.ci/run` took 48.3 minutes (2899 s). The modulator's
+`signoff run` set it, and the first integrator's configuration ran beside it. The loop runs are
+the floor. Wall minutes of each run, beside the others:
+
+| Bench | Runs | Minutes a run | Plan |
+|---|---|---|---|
+| loop | 3 | 41 to 44 (time-out 90) | at most 30 |
+| integ1_step (schematic) | 9 | 11 to 13 | at most 2 |
+| integ1_step (extracted, `signoff/integ1.toml`) | 3 | 25 to 26 | 15 for the whole configuration |
+| integ2_step | 9 | 6 | at most 2 |
+| sar_levels | 9 | 3.2 to 3.7 | at most 4 |
+| startup | 9 | 1.8 to 2.1 | 1.8 |
+| integ1_loop, integ2_loop | 9 each | 0.9 to 5.1, 0.3 to 0.9 | at most 2 |
+| clkgen | 9 | 1.0 to 1.3 | at most 1 |
+| integ1_offset | 30 | 0.3 to 0.6 | 0.3 |
+| ktc | 3 | under 0.1 | at most 1 |
+| DRC, LVS and extraction of integ1 | | 0.7, 0.2, 0.2 | |
+
+These are wall times with up to 16 simulations on 8 cores, so they read about twice the time of
+one core alone: a loop run at tt took 28 minutes beside two other runs, and the schematic
+integ1_step 3.5 to 6 minutes. The step decks and the loop still miss the plan's figures
+(signoff/pending, loop-time). On a 2-core machine the same CI would take well over the
+120-minute limit of a run; that is an estimate, not a run.
+
+## Layout
+
+The first integrator is drawn by `layout/integ1.tcl`, one Magic script on the kit's device
+generators, and signed off in its own configuration, `signoff/integ1.toml`.
+
+![The first integrator](doc/integ1_layout.png)
+
+From left to right: the input, reference, phase and supply buses, the 15 DAC unit slices (each
+a unit's reference-switch driver with its input and reference switches, both sides), the unit
+array, and the two halves of the ring amplifier mirrored about the array's axis with their
+auto-zero, coupling, load and common-mode capacitors. The array holds the 60 units of 140 fF in
+5 core rows of 13 columns inside a ring of dummies whose plates are tied to vcm. Each core
+column holds one group (Cs1 or Ci1, p or n side), and the columns are placed so that all four
+groups share the centroid of the core.
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | CI |
+| LVS (Magic and netgen) | match, 434 devices and 34 ports | CI |
+| Wiring capacitance (`integ1.wiring_fF`, capacitance only) | 5395 fF | scratch `signoff run --only pex` |
+| Size | 458 x 158 um (72,484 um2) | scratch `signoff run --only lvs` |
+| Planted fault unit_plate_on_neighbour (a unit's bottom plate on its neighbour's switch) | caught by LVS | CI |
+
+The extracted block does not hold every row yet, so the modulator's benches still simulate the
+schematic of integ1. These figures of the extracted view come from scratch runs outside CI
+(`signoff sim` on a copy of `signoff/hoopring.toml` that gives integ1 its layout):
+
+| Row | Limit | Extracted | Where | Schematic there |
+|---|---|---|---|---|
+| integ1_step | at most 1.0 mV | 12.05 mV | ff_hot, 85 C | 0.434 mV |
+| integ1_step | at most 1.0 mV | 0.703 mV | tt, 27 C | 0.004 mV |
+| integ1_step | at most 1.0 mV | 0.182 mV | ss_cold, -40 C | 0.196 mV |
+| integ1_loss | at most 75 uV | 267.5 uV | ss_cold, -40 C | under 75 uV |
+| integ1_pm | at least 45 deg | 29.2 deg | ss_cold, -40 C | 50.8 deg |
+| integ1_gap_pm | at least 45 deg | 27.2 deg | ss_cold, 85 C | 51.2 deg |
+| startup | at most 15 us | 9.88 us | ss_cold, -40 C | 9.88 us |
+| ktc_margin | at least 6 dB | 7.04 dB | tt | 7.04 dB |
+
+The step misses at ff_hot because about 9 fF of wiring on the second stage's input halves the
+coupling into it, and the common-mode margin falls at ss_cold through about 1.75 fF a side from
+the common-mode sense plates to the second stage's outputs. The design notes give the attempts.
+
+## Crossed corners
+
+Each block's short benches were run once outside CI, on the schematic, at crossings of process,
+supply, temperature and passives that the specification's ranges allow (`signoff sim` with
+these corners added to a scratch copy of the configuration):
+
+| Crossing | Process | Supply | Temp | R and C |
+|---|---|---|---|---|
+| slow and cold at high supply | ss | 1.98 V | -40 C | high |
+| fast and hot at low supply | ff | 1.62 V | 85 C | low |
+| slow transistors, fast passives | ss | 1.62 V | -40 C | low |
+| fast transistors, slow passives | ff | 1.98 V | 85 C | high |
+| fast and cold at low supply | ff | 1.62 V | -40 C | high |
+| slow n, fast p | sf | 1.62 V | -40 C | high |
+| fast n, slow p | fs | 1.62 V | -40 C | high |
+
+| Row | ss, high supply | ff, low supply | ss, low R and C | ff, high R and C | ff, cold, low supply | sf | fs |
+|---|---|---|---|---|---|---|---|
+| integ1_step (at most 1.0 mV) | 0.029 | 0.940 | 0.108 | **18.07** | 0.403 | 0.078 | 0.258 |
+| integ1_loss (at most 75 uV) | 19.8 | 56.0 | 16.4 | **667** | 19.5 | 18.4 | **80.8** |
+| integ1_pm (at least 45 deg) | 70.7 | 85.7 | **41.4** | 92.8 | 84.2 | no figure | 72.6 |
+| integ1_gap_pm (at least 45 deg) | 86.9 | 85.6 | 75.7 | 91.9 | 92.4 | no figure | 91.1 |
+| integ2_pm (at least 45 deg) | 65.6 | 79.9 | 45.1 | 91.2 | 78.7 | 61.9 | 66.4 |
+| integ2_gap_pm (at least 45 deg) | 90.2 | 89.1 | 84.2 | 92.1 | 93.6 | 90.2 | 93.0 |
+| integ2_settling (at most 1.0 mV) | 0.004 | 0.122 | 0.082 | no figure | 0.315 | 0.146 | 0.307 |
+| startup (at most 15 us) | 9.86 | 9.83 | 9.87 | 9.87 | 9.82 | 9.83 | 9.85 |
+| clkgen, least gap (at least 1 ns) | 2.08 | 1.24 | 1.58 | 2.10 | 2.13 | 1.96 | 2.79 |
+| clkgen_lead (at least 0.5 ns) | 1.72 | 0.91 | 1.15 | 1.73 | 1.74 | 1.57 | 2.29 |
+| sar_zero code, search time | 8, 12.1 ns | 7, 9.6 ns | 7, 16.0 ns | 7, 10.9 ns | 8, 12.8 ns | 8, 14.3 ns | 8, 16.6 ns |
+
+Four crossings miss, and none is mended yet (signoff/pending, crossed-corners). With fast
+transistors and slow passives the first integrator stops 18 mV short of a 200 mV step, so the
+second integrator's bench, which is driven by a copy of it, gets no valid step either. With slow
+transistors and fast passives the first integrator's phase-1 common-mode loop keeps 41.4
+degrees. At fs the step-independent loss reads 80.8 uV. At sf the loop-gain bench did not finish
+its phase-3 run within 15 minutes and gave no figure. Every other block holds every row at every
+crossing.
 
 ## Running it
 
