@@ -154,6 +154,9 @@ schematic of integ1. These figures of the extracted view come from scratch runs 
 | startup | at most 15 us | 9.88 us | ss_cold, -40 C | 9.88 us |
 | ktc_margin | at least 6 dB | 7.04 dB | tt | 7.04 dB |
 
+Note that the schematic of integ1 no longer holds wire-load estimates, because ideal capacitors
+would fail the drawn block's LVS, so the schematic figures above carry no wiring for integ1.
+
 The step misses at ff_hot because about 9 fF of wiring on the second stage's input halves the
 coupling into it, and the common-mode margin falls at ss_cold through about 1.75 fF a side from
 the common-mode sense plates to the second stage's outputs. The design notes give the attempts.
