@@ -2,6 +2,8 @@
 
 # auto-zero capacitor of the ring amplifier (XCCp, XCCn), um square
 set autozero_cap 27.3
+# coupling capacitor into the second stage (XCDp, XCDn), um square
+set coupling_cap 2.5
 
 set grid 0.005
 set pitch 0.5
@@ -426,15 +428,18 @@ set deadzone_length 13
 # The ring amplifier's high-impedance nets sit nearest the row with a free
 # track between them, and the second stage's input dp apart from its outputs,
 # because a femtofarad from bnp, bpp or mp to dp is multiplied by that
-# stage's gain.
+# stage's gain. A vssa track shields the first-stage gate g from the second
+# stage's outputs, because a femtofarad between them closes a positive loop
+# around both stages, and the sense plate c runs between vdda and vcm, away
+# from the amplifier's nets.
 proc amp_gate_tracks {s} {
-    return [list d$s 0 g$s 2 c$s 4 bn$s 6 bp$s 8 m$s 10 ph2 12 ph2_b 13 \
-        ph1e 14 ph1e_b 15 ph3 16 ph3_b 17 irst 18 irst_b 19 ph1 20 ph1_b 21]
+    return [list d$s 0 g$s 2 vssa 4 bn$s 6 bp$s 8 m$s 10 ph2 12 ph2_b 13 \
+        ph1e 14 ph1e_b 15 ph3 16 ph3_b 17 irst 18 irst_b 19 ph1 20 ph1_b 21 c$s 23]
 }
 
 proc amp_drain_tracks {s} {
-    return [list d$s 0 a$s 2 g$s 4 c$s 6 bn$s 8 bp$s 10 m$s 12 f$s 14 h$s 15 \
-        fl$s 16 hl$s 17 vssa 18 x1$s 19 vdda 20 vcm 21 s$s 22 t$s 23]
+    return [list d$s 0 a$s 2 g$s 4 vssa 6 bn$s 8 bp$s 10 m$s 12 f$s 14 h$s 15 \
+        fl$s 16 hl$s 17 x1$s 19 vdda 20 c$s 21 vcm 22 s$s 23 t$s 24]
 }
 
 proc amp_items {s} {
@@ -442,7 +447,7 @@ proc amp_items {s} {
     set a a$s; set g g$s; set d d$s; set bn bn$s; set bp bp$s
     set m m$s; set f f$s; set h h$s; set c c$s; set fl fl$s; set hl hl$s
     return [list \
-        {space 0.3} {tap vssa} \
+        {space 0.3} {tap vssa} {link vssa} \
         {*}[lrepeat 8 [list mos nfet_01v8_lvt 2 0.15 1 ph1e $t vcm]] \
         {*}[lrepeat 4 [list mos nfet_01v8_lvt 2 0.15 1 ph3 $t $sn]] \
         [list mos nfet_01v8_lvt 1 0.15 1 irst $sn $x] \
@@ -456,7 +461,7 @@ proc amp_items {s} {
         {tap vssa} \
         [list mos nfet_01v8_lvt 2 0.15 1 ph2 $sn vcm] \
         [list mos nfet_01v8_lvt 0.42 0.15 1 ph2 $c vcm] \
-        [list mos nfet_01v8_lvt 0.42 0.15 1 ph2_b $c $x] \
+        [list mos nfet_01v8_lvt 1.5 0.15 1 ph2_b $c $x] \
         [list mos nfet_01v8 2 0.15 1 ph2_b $f vssa] \
         [list mos nfet_01v8 0.42 0.15 1 ph3 $fl vssa] \
         [list mos nfet_01v8 0.42 8 1 ph1 $fl vssa] \
@@ -467,7 +472,7 @@ proc amp_items {s} {
         [list mos nfet_01v8_lvt 2 0.35 1 $g $a vssa] \
         [list mos nfet_01v8_lvt 0.42 0.15 1 ph2 $g $a] \
         {tap vssa} {mark core} \
-        [list link $bn] [list link $bp] {mark divider} {space 2.6} [list link $c] {space 0.8} \
+        [list link $bn] [list link $bp] {mark divider} {space 3.4} [list link $c] {space 0.8} \
         [list link $g] {space 0.8} [list link $d] \
         {space 0.6} {well} {tap vdda} \
         [list mos pfet_01v8_lvt 0.42 0.35 1 ph2_b $g $a] \
@@ -479,7 +484,7 @@ proc amp_items {s} {
         [list mos pfet_01v8 0.42 0.15 1 ph3_b $hl vdda] \
         [list mos pfet_01v8 0.42 8 1 ph1_b $hl vdda] \
         {*}[lrepeat 2 [list mos pfet_01v8 2 0.15 1 ph2 $h vdda]] \
-        [list mos pfet_01v8_lvt 0.42 0.35 1 ph2 $c $x] \
+        [list mos pfet_01v8_lvt 2 0.35 1 ph2 $c $x] \
         [list mos pfet_01v8_lvt 0.42 0.35 1 ph2_b $c vcm] \
         [list mos pfet_01v8_lvt 4 0.35 2 ph2_b $sn vcm] \
         {tap vdda} {well} {space 30.0}]
@@ -514,7 +519,7 @@ proc cap_at {cx cy w l} {
 }
 
 proc build_amp_row {s} {
-    global amp_height pitch autozero_cap marks deadzone_length
+    global amp_height pitch autozero_cap coupling_cap marks deadzone_length
     set extend [list ph1 right ph1_b right ph1e right ph1e_b right ph3 right ph3_b right irst right irst_b right \
         ph2 right ph2_b right vssa both vdda both vcm both t$s left s$s left x1$s both]
     load amp_$s -silent
@@ -526,7 +531,7 @@ proc build_amp_row {s} {
     set base [expr {$amp_height + 1.0 + $pitch * 27}]
     set places [list \
         $autozero_cap [expr {$core - 0.55 - $autozero_cap / 2.0}] s$s g$s \
-        2.5 [expr {$core + 4.0}] d$s a$s \
+        $coupling_cap [expr {$core + 4.0}] d$s a$s \
         31.6 [expr {$width - 17.0}] x1$s vssa]
     foreach {w cx top bottom} $places {
         set cy [expr {$base + $w / 2.0 + 0.3}]
@@ -537,10 +542,11 @@ proc build_amp_row {s} {
         }
     }
 
-    # Stand the dead-zone resistors over the links, so that bnp, bpp and mp
-    # stay short. Each is flattened into the row, because Magic leaves the RPM
-    # implant out of the GDS when the resistor is a subcell.
-    set slot [expr {[dict get $marks divider] + 0.3}]
+    # Stand the dead-zone resistors beside the coupling capacitor, away from
+    # the auto-zero capacitor's plate on g. Each is flattened into the row,
+    # because Magic leaves the RPM implant out of the GDS when the resistor is
+    # a subcell.
+    set slot [expr {[dict get $marks divider] + 6.5}]
     set centre [expr {$base + $deadzone_length / 2.0 + 2.5}]
     set end [expr {$deadzone_length / 2.0 + 1.0}]
     foreach {low high} [list bn$s m$s m$s bp$s] {
