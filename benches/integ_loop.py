@@ -21,7 +21,9 @@ from netlist import (NetlistError, amplifier_nets, command_environment, coupled_
 # wiring from the output side reaches it, so a break at the first-stage gates would leave a
 # loop through the output stages closed.
 BREAK_HENRY = 1e9
-INJECT_FARAD = 1.0
+# A 1 F injection capacitor left the AC matrix so ill-conditioned that, in the compatibility mode
+# that signoff selects, the drawn block at ff_hot, 27 C returned noise. 1 uF is still a short at 1 kHz.
+INJECT_FARAD = 1e-6
 # The settled point keeps the charge that phase 2 left on every capacitor. An ideal inductor in
 # series with a source of that voltage across each capacitor holds it at DC and is open above
 # a few hertz; the sweep starts at 1 kHz.
