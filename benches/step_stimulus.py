@@ -26,7 +26,7 @@ INTEG2_SIZES_MV = (10, 25, 50, 100, 150)
 # Halving it to 0.1 ns moved integ1_step.err_mv by 0.002 mV, and no entry of the loss table by
 # more than 0.015 mV, at ss_cold, -40 C; 0.5 ns read the small steps' losses up to 0.03 mV off.
 MAX_STEP = "0.2n"
-DECKS = {"integ1": "integ1_step.sp", "integ2": "integ2_step.sp"}
+DECKS = {"integ1": "integ1_step.sp", "integ2": "integ2_step.sp", "integ1_drawn": "integ1_step_drawn.sp"}
 
 
 def dac_level(code):
@@ -183,9 +183,44 @@ def measures(cycles, node, ideal):
     return lines
 
 
-def integ1_deck(max_step):
+def integ2_branch():
+    """integ2's input branch in kit devices: Cs2 and its six switches a side, as in
+    cells/integ2.spice, with the summing node held at vcm."""
+    lines = ["* integ2's input branch, Cs2 and its switches as in cells/integ2.spice",
+             "* The held source s2 stands for integ2's summing nodes at vcm. x1 meets Cs2 only in phase 1,",
+             "* with the top plate at vcm, so it draws integ2's charge less integ2's own residue at s2.",
+             f"vs2 s2 0 {fmt(VCM)}"]
+    for side in "pn":
+        top, bottom = f"t2{side}", f"b2{side}"
+        lines.append(f"xcs2{side} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66")
+        # bottom plate to x1 in phase 1 and to vcm in phase 3, top plate to vcm in phase 1e and
+        # to the summing node in phase 3; nfet and pfet widths as in integ2
+        for name, drain, gate, source, widths in (
+                ("b", bottom, "ph1", f"x1{side}", (3.5, 12)), ("c", bottom, "ph3", "vcm", (3.5, 12)),
+                ("t", top, "ph1e", "vcm", (4, 13)), ("s", top, "ph3", "s2", (4, 13))):
+            lines.append(f"xn{name}2{side} {drain} {gate} {source} 0 {switch('nfet', widths[0], 0.15)}")
+            lines.append(f"xp{name}2{side} {drain} {gate}_b {source} vddl {switch('pfet', widths[1], 0.35)}")
+    return lines
+
+
+def switch(kind, width, length):
+    """An LVT switch's model, size and junctions."""
+    return (f"sky130_fd_pr__{kind}_01v8_lvt w={width:g} l={length:g} ad={0.29 * width:g} "
+            f"as={0.29 * width:g} pd={2 * width + 0.58:g} ps={2 * width + 0.58:g}")
+
+
+def integ1_drawn_deck(max_step):
+    """The integ1 deck with integ2's input branch in kit devices in place of integ2, so that
+    every cell of the deck has a layout and the drawn integ1's configuration judges it."""
+    return integ1_deck(max_step, drawn_load=True)
+
+
+def integ1_deck(max_step, drawn_load=False):
     cycles = schedule()
-    lines = ["* First integrator step response",
+    title = "* First integrator step response"
+    if drawn_load:
+        title += ", loaded by integ2's input branch in kit devices"
+    lines = [title,
              "* Written by benches/step_stimulus.py, which holds the step schedule.", ""]
     lines += PHASES.splitlines()
     lines += ["", "* input, x1 steps by u - v in each phase 3"]
@@ -195,9 +230,12 @@ def integ1_deck(max_step):
               "+ selhi selhi selhi selhi selhi selhi selhi sel7 sello sello sello sello sello sello sello vdda 0 integ1",
               "",
               "* next stages, integ2 and the x1 part of the SAR array",
-              "* The loads run from their own supply, so vsup carries integ1 alone.",
-              "xint2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vddl 0 integ2",
-              "* 30 SAR units of 20.5 fF a side, bottom plates on x1 in phase 1 and at vcm in phase 2"]
+              "* The loads run from their own supply, so vsup carries integ1 alone."]
+    if drawn_load:
+        lines += integ2_branch()
+    else:
+        lines += ["xint2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b vddl 0 integ2"]
+    lines += ["* 30 SAR units of 20.5 fF a side, bottom plates on x1 in phase 1 and at vcm in phase 2"]
     lines += sar_load("x1p", "p", "sbp", 30, (8, 8), "vddl")
     lines += sar_load("x1n", "n", "sbn", 30, (8, 8), "vddl")
     lines += ["", "* wire load estimate, x1 routing to integ2 and the SAR", "cwxp x1p 0 30f", "cwxn x1n 0 30f",
@@ -261,7 +299,7 @@ def main():
     parser.add_argument("--max-step", default=MAX_STEP, help="maximum time step of the transient")
     parser.add_argument("--folder", default=os.path.dirname(os.path.abspath(__file__)))
     arguments = parser.parse_args()
-    for block, writer in (("integ1", integ1_deck), ("integ2", integ2_deck)):
+    for block, writer in (("integ1", integ1_deck), ("integ2", integ2_deck), ("integ1_drawn", integ1_drawn_deck)):
         path = os.path.join(arguments.folder, DECKS[block])
         with open(path, "w") as handle:
             handle.write(writer(arguments.max_step))

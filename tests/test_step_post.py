@@ -138,8 +138,40 @@ def test_drive_gives_the_step():
     assert step_stimulus.dac_level(8) == pytest.approx(0.8 / 15)
 
 
-@pytest.mark.parametrize("block", ["integ1", "integ2"])
+@pytest.mark.parametrize("block", ["integ1", "integ2", "integ1_drawn"])
 def test_decks_are_written_by_the_script(block):
     writer = getattr(step_stimulus, f"{block}_deck")
     with open(os.path.join(ROOT, "benches", step_stimulus.DECKS[block])) as handle:
         assert handle.read() == writer(step_stimulus.MAX_STEP)
+
+
+def test_drawn_load_differs_only_in_the_load():
+    """The drawn integ1's deck keeps the stimulus, the SAR part, the measures and the control
+    block, and loads x1 with kit devices in place of the integ2 instance."""
+    old = step_stimulus.integ1_deck(step_stimulus.MAX_STEP).splitlines()
+    new = step_stimulus.integ1_drawn_deck(step_stimulus.MAX_STEP).splitlines()
+    start = next(n for n, line in enumerate(old) if line.startswith("xint2 "))
+    branch = step_stimulus.integ2_branch()
+    assert old[1:start] == new[1:start]
+    assert new[start:start + len(branch)] == branch
+    assert old[start + 1:] == new[start + len(branch):]
+    assert not any(line.split()[-1] == "integ2" for line in new if line.startswith("x"))
+
+
+def test_drawn_load_is_integ2s_input_branch():
+    """Cs2 and its six switches a side, as cells/integ2.spice has them, with the summing node
+    on the held source, the bulks on the loads' supply and integ2's node names renamed."""
+    with open(os.path.join(ROOT, "cells", "integ2.spice")) as handle:
+        schematic = [line.split() for line in handle if line[:3].upper() in ("XCS", "XNB", "XPB", "XNC",
+                                                                          "XPC", "XNT", "XPT", "XNS", "XPS")]
+    assert len(schematic) == 18
+    expected = set()
+    for words in schematic:
+        side = words[0][-1].lower()
+        rename = {"tp": "t2p", "bp": "b2p", "tn": "t2n", "bn": "b2n", "sp": "s2", "sn": "s2",
+                  "vssa": "0", "vdda": "vddl"}
+        name = words[0][:3].lower() + "2" + side
+        expected.add(" ".join([name, *(rename.get(word, word) for word in words[1:])]))
+    drawn = [line for line in step_stimulus.integ2_branch() if line.startswith("x")]
+    assert set(drawn) == expected and len(drawn) == len(expected)
+    assert f"vs2 s2 0 {step_stimulus.fmt(step_stimulus.VCM)}" in step_stimulus.integ2_branch()
