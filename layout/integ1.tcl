@@ -546,7 +546,7 @@ proc build_amp_row {s} {
     # the auto-zero capacitor's plate on g. Each is flattened into the row,
     # because Magic leaves the RPM implant out of the GDS when the resistor is
     # a subcell.
-    set slot [expr {[dict get $marks divider] + 6.5}]
+    set slot [expr {[dict get $marks divider] + 4.6}]
     set centre [expr {$base + $deadzone_length / 2.0 + 2.5}]
     set end [expr {$deadzone_length / 2.0 + 1.0}]
     foreach {low high} [list bn$s m$s m$s bp$s] {
