@@ -40,26 +40,26 @@ cwire_feedback2 feedback2 vssa 2f
 cwire_feedback3 feedback3 vssa 2f
 
 * Feedback delays
-* The 40 um poly and 4.7 um MIM give gaps of 1.1 to 1.4 ns at ff_hot and 2.6 to 3.1 ns at
-* ss_cold. Phase 1's delay has a 5.6 um MIM, because its complement line, which carries the
-* bottom-plate pfets of the first integrator, rises last: with 4.7 um the gap to phase 2 was
-* 0.84 ns at ff_hot, -40 C.
+* The 40 um poly and 5.4 to 6.6 um MIMs give gaps of 1.3 to 1.45 ns at ff_hot, -40 C, with
+* the extracted first integrator as load, where 4.7 to 5.6 um gave 0.90 ns. Phase 1's delay is
+* the largest, because its complement line, which carries the bottom-plate pfets of the first
+* integrator, rises last.
 xdelay1_drive_n delay1_charge ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay1_drive_p delay1_charge ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay1_r delay1_charge delay1_slow vssa sky130_fd_pr__res_high_po w=0.35 l=40
-xdelay1_c delay1_slow vssa sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xdelay1_c delay1_slow vssa sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 xdelay1_sense_n feedback1 delay1_slow vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay1_sense_p feedback1 delay1_slow vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay2_drive_n delay2_charge ph2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay2_drive_p delay2_charge ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay2_r delay2_charge delay2_slow vssa sky130_fd_pr__res_high_po w=0.35 l=40
-xdelay2_c delay2_slow vssa sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xdelay2_c delay2_slow vssa sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xdelay2_sense_n feedback2 delay2_slow vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay2_sense_p feedback2 delay2_slow vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay3_drive_n delay3_charge ph3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay3_drive_p delay3_charge ph3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay3_r delay3_charge delay3_slow vssa sky130_fd_pr__res_high_po w=0.35 l=40
-xdelay3_c delay3_slow vssa sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xdelay3_c delay3_slow vssa sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xdelay3_sense_n feedback3 delay3_slow vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay3_sense_p feedback3 delay3_slow vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
