@@ -195,6 +195,13 @@ Non-overlap with the core as load
    starts from phase 1's own line. Phase 1's delay MIM is now 5.6 um in place of 4.7 um, which
    gives 1.27 ns there and leaves the other gaps and the early-phase-1 lead as they were.
 
+Non-overlap with the extracted first integrator
+   With the drawn first integrator's extracted netlist as load, the phase lines carry its
+   wiring too, and the clkgen bench read gaps of 0.90 ns (phase 3 to 1 and phase 1 to 2) and
+   0.98 ns (phase 2 to 3) at ff_hot, -40 C. The delay MIMs grew from 5.6 to 6.6 um (phase 1),
+   4.7 to 5.4 um (phase 2) and 4.7 to 5.6 um (phase 3), and the gaps read 1.30 to 1.45 ns there
+   and at most 3.55 ns at ss_cold.
+
 Layout of the first integrator
 ------------------------------
 
@@ -303,21 +310,89 @@ Spacing between the gp and dp links
    and dp to vssa rose by 0.15 fF, so that coupling is not at the links. The change was taken
    back.
 
-Common-mode margin on the extracted view (open)
+Common-mode margin on the extracted view
    In the extracted phase-1 common-mode loop deck at ss_cold -40 C (both caps turned), deleting
    groups of wiring capacitors and rerunning the AC sweep gave these margins: none 34.7 deg, the
    wiring on cp/cn 59.2 deg, cp/cn to the second-stage outputs bnp, bpp, bnn and bpn alone (1.1
    and 0.7 fF a side) 57.1 deg, the second-stage nets 56.2 deg, gp/gn 40.7 deg, cp/cn to gp/gn
-   35.0 deg, x1p/x1n 34.3 deg. On the final layout the same deck reads 29.2 deg, and 51.7 deg
-   without cp/cn to bnp, bpp, bnn and bpn. The sense plate follows the output in phases 1 and 3,
-   so its coupling into the second stage's outputs closes a local loop around the output stage.
-   The cp tracks must be moved away from the bnp and bpp tracks (they are neighbours among both
-   the gate and the drain tracks of the amplifier row). A first try moved cp/cn to new tracks
-   beyond all others (gate track 23, drain track 25). It was DRC-clean and LVS-matched, and cp
-   to bnp fell below 0.9 fF, but cp to bpp rose from 0.67 to 0.90 fF (through its link) and cp
-   picked up 2.05 fF to sp. The extracted loop at ss_cold read integ1_pm 33.3 deg at -40 C and
-   integ1_gap_pm 28.8 deg at 85 C (29.2 and 27.2 deg without the move). The step was not run on
-   it, and the move was taken back, so that the figures here belong to the layout handed over.
+   35.0 deg, x1p/x1n 34.3 deg. The sense plate follows the output in phases 1 and 3, so its
+   coupling into the second stage's outputs closes a local loop around the output stage. A first
+   try moved cp/cn to tracks beyond all others, but cp picked up 2 fF to sp and the margins fell,
+   so it was taken back.
+
+   The sense plate's drain track now runs between vdda and vcm, its gate track at the far end
+   of the gate tracks, and its link 0.8 um further from the resistors. cp to bnp fell from 1.08 to
+   0.06 fF. The extracted integ1_loop at ss_cold then read integ1_pm 43.7 deg at -40 C and
+   integ1_gap_pm 35.7 deg at 85 C (29.2 and 27.2 before). The sense switches were widened from
+   0.42 to 1.5 um (nfet) and 2 um (pfet), because the drawn plate carries about 30 fF: 47.5 and
+   38.9 deg. A smaller feedback capacitor (4.5 um) gave only 0.9 deg and was not kept.
+
+Second-stage outputs and the first-stage gate
+   Deleting wiring capacitors from the extracted gap common-mode loop deck at ss_cold 85 C (38.9
+   deg) gave: the six between bnp, bpp, mp (and the n side) and gp/gn 54.1 deg, those between
+   the second-stage outputs and the supplies 54.4 deg, and those between the second-stage outputs
+   and dp/ap 11.1 deg. A femtofarad from bnp to gp closes a positive loop around both gain
+   stages. The dead-zone resistors stood 1.9 um from the auto-zero capacitor's plate on gp; they
+   now stand beside XCD, 4.3 um further away (at 6.2 um their links came within 0.04 um of the
+   pfet row's tap, met1.2). A vssa track now lies between the g and bn tracks on both sides of
+   the row. gp to bnp, bpp and mp fell from 1.54 to 0.71 fF a side, and the extracted
+   integ1_loop at ss_cold reads integ1_pm 50.9 deg and integ1_gap_pm 43.4 deg at 85 C. The gap
+   row is still missed (below). Deleting every remaining capacitor between the
+   second-stage outputs and the supplies would give 61.6 deg, so the rest of the margin sits in
+   the wiring of bnp, bpp and mp themselves (about 9 to 12 fF each, much of it the tracks'
+   neighbours and the resistor bodies). A fold of each resistor into two halves, so that no end
+   reaches down 25 um, shorted bpp and then mp to vdda stubs of the pfet row at every free
+   position with metal1 links and was not finished.
+
+Attempts at the ff_hot step and the gap margin (open)
+   The extracted block misses integ1_step at ff_hot (about 12 mV, 85 C) and integ1_gap_pm at
+   ss_cold 85 C (43.4 deg). Each fix below was tried on the extracted netlist of the layout above,
+   the step in a short deck of the step bench's first four cycles (maximum step 0.2 ns) and the
+   margins in the loop bench's AC decks or full integ1_loop runs. The short deck reads the
+   figure within 0.3 mV of the full bench (12.0 mV both at ff_hot 85 C).
+
+   - A larger XCD: 3.2 um gives 5.5 mV, 3.8 um 3.3 mV at ff_hot 85 C, but integ1_pm 30.0 and
+     22.3 deg and integ1_gap_pm 23.2 and 16.1 deg at ss_cold (full integ1_loop runs, before the
+     gp shield). With 0.5 fF of added Miller capacitance from the second-stage outputs to dp,
+     XCD of 6 um gives 1.4 to 1.7 mV but 20.8 deg in the gap.
+   - Dead-zone resistors of 9 um: 0.37 to 0.91 mV at ff_hot, but 37.3 and 24.9 deg.
+   - XP2 at 0.42 um: 0.38 to 0.92 mV at ff_hot, but 23.0 and 9.9 deg.
+   - XP2 of regular threshold, so that it cuts off at ff_hot: 0.12 to 0.61 mV at ff_hot, but
+     17 mV at ss_cold -40 C, where the second stage has no headroom at 1.62 V, and 1.4 deg.
+   - A second stage at half the resistance and twice the width, with XCD at 3.2 um: 10.9 mV.
+   - An HVT pfet (1/0.15 um) beside each output pfet as a slewing booster: 0.62 to 1.15 mV at
+     ff_hot 85 C, but 1.8 mV at ss_cold -40 C, where the fast side leaves the other in the dead
+     zone, and at ss_cold 85 C the booster conducts at rest: 29.3 deg in the gap.
+   - Longer output-stage switches (source degeneration, 6 um) raise the gap margin to 47.9 deg,
+     but the step reads 26 mV at ff_hot and 35 mV at ss_cold -40 C. With the HVT booster beside
+     them on its own supply it reads 0.72 to 1.22 mV at ff_hot and 0.26 to 0.66 mV at ss_cold.
+   - Miller capacitance alone (1 fF from each second-stage output to dp) gives 80.8 deg in the
+     gap, but 25 mV at ff_hot and 5.2 mV at tt.
+
+   Every change that speeds the ff_hot step raises the loop gain that sets the margin at ss_cold
+   85 C, because the first stage's gain, the second stage's swing and the weak-inversion output
+   current all move the same way with process, supply and temperature. The extracted wiring on
+   bnp, bpp and mp adds the pole that takes the margin. Both rows stay open with these figures.
+   Meeting them needs a bias that holds the loop gain over the corners (a replica-biased or
+   supply-independent second stage), or a ring amplifier with much less capacitance on its
+   second-stage outputs, which this layout style cannot give.
+
+Step-independent loss of the drawn integrator (open)
+   The extracted integ1_step reads a step-independent loss of 108 to 258 uV a cycle at tt and
+   ff_hot, and up to 169 uV at ss_cold -40 C, against 75 uV (the schematic reads under 50 uV).
+   At tt 27 C the zero-step residue is 47 uV for rising steps and 148 uV for falling ones.
+   Capacitors were deleted from the extracted netlist and the whole step deck rerun at tt 27 C.
+   Without every capacitor to the phase lines (640 of them) it read 85 and 185 uV, without the
+   wiring on cp/cn 96 and 189 uV, and without the cross couplings sp to x1n and sn to x1p and
+   both summing nodes to vcm 47 and 154 uV. The unit bottom-plate tracks run from the slices
+   under the top-plate straps of the columns to their left, and the metal4 straps of the Ci1
+   groups couple 0.63 to 0.66 fF into a summing node from the bottom plates of a whole slice
+   column: the p plates of column 1 and the n plates of column 0 into sp, the p plates of
+   column 2 into sn. That is a unit weight error of about +-0.47 % that follows the slice column,
+   and the step bench toggles unit 7 (column 1) between rising and falling steps. Without those
+   45 capacitors the residues read -166 and 53 uV, so they add about 213 and 95 uV, and another
+   term of the opposite sign remains that is not located yet. A shield (metal3 tied to vcm)
+   between the bottom-plate tracks and the straps would remove the first. It is not drawn yet.
 
 Benches
 -------
@@ -411,3 +486,12 @@ Loop break of the extracted first integrator
 Probes into the extracted first integrator
    signoff maps a schematic probe such as v(xint1r.xra.ap) onto the flat net xint1r.xra_ap,
    and the written column keeps the mapped name. The start-up script takes either name.
+
+Injection capacitor of the loop bench
+   With the first integrator drawn, integ1_loop at ff_hot, 27 C stopped with "loop gain never
+   falls through 0 dB": every mode at that temperature returned noise up to 20 dB at 10 GHz,
+   while -40 and 85 C were clean. The same deck run by hand gave 99.3 deg, and with the
+   ``.spiceinit`` that signoff writes (``ngbehavior=hsa``) the noise came back. The 1 F injection
+   capacitor against femtofarad wiring left the AC matrix too ill-conditioned for that mode's
+   pivoting. At 1 uF the deck reads 99.34 deg in both modes, and 1 uF is still a short at the
+   sweep's 1 kHz start.

@@ -93,9 +93,9 @@ so.
      - Blocks the specification
      - A long-channel LVT floor pair beside the output pair, on in phase 3 and weakly in phase 1,
        with longer dead-zone resistors and a narrower output pfet for margin at ss_cold, 85 C.
-     - integ1_step and integ1_loop at both temperature ends of every corner on the schematic,
-       and integ1_step of ``signoff/integ1.toml`` on the extracted block, where it misses at
-       ff_hot and stands in signoff/pending.
+     - integ1_step and integ1_loop at both temperature ends of every corner on the extracted
+       block, and integ1_step of ``signoff/integ1.toml``. The step misses at ff_hot and stands
+       in signoff/pending with the attempts in the design notes.
    * - R11
      - A loss that does not scale with the step passes integ1_step but fails 78 dB: 0.32 mV of it
        costs about 73 dB.
@@ -111,8 +111,8 @@ so.
      - integ_loop, ktc and switch_ron flatten every netlist and find their devices by net. The
        planted auto-zero fault changes the layout script as well as the schematic.
      - Unit tests on a flat, renumbered case, a wired case and their hierarchical twin in
-       ``tests/cases/``. integ1_loop, ktc, startup and switch_ron were run on the extracted view
-       outside CI, because integ1 is not back in the loop yet (signoff/pending).
+       ``tests/cases/``, and every bench of the modulator's configuration, which simulates the
+       extracted integ1 in CI.
    * - R13
      - The ring amplifier's six ideal wire-load capacitors would fail integ1's LVS, and deleting
        them would strip integ2 of estimates on nets that it cannot reach.

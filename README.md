@@ -29,24 +29,25 @@ V = U + (1 - z^-1)^2 Q.
 
 ## Results
 
-The figures below come from the `signoff run` of `make test` in a run of `.ci/run` on a clean
-clone with an empty HOME, at the worst corner and temperature of the row. Every bench of the
-modulator's configuration simulates the schematic netlists, because the drawn first integrator
-is not back in the loop yet (see Layout). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
-85 C, low R and C); rows with temperature points run -40, 27 and 85 C at each corner.
+The figures below come from a whole `signoff run signoff/hoopring.toml` of this design outside
+CI (commit RUNCOMMIT, 7 cores, beside the crossed-corner runs), at the worst corner and
+temperature of the row. Every bench of the modulator's configuration simulates the extracted
+netlist of the drawn first integrator (capacitance only) with the schematics of the other
+blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
+(ff, 1.98 V, 85 C, low R and C); rows with temperature points run -40, 27 and 85 C at each corner.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| loop_typ | at most 0.015 FS | 0.0000 FS | tt | schematic | met |
-| loop_corners | at most 0.015 FS | 0.0021 FS | ff_hot (0.0000 at tt and ss_cold) | schematic | met |
-| power | at most 1.0 mW | 0.735 mW | tt | schematic | met |
-| integ1_step | at most 1.0 mV | 0.434 mV | ff_hot, 85 C (0.196 mV at ss_cold, -40 C) | schematic | met |
-| integ1_step (drawn block, `signoff/integ1.toml`) | at most 1.0 mV | 12.05 mV | ff_hot (0.703 mV at tt, 0.182 mV at ss_cold) | extracted integ1, integ2 as schematic load | missed |
-| integ1_pm | at least 45 deg | 50.8 deg | ss_cold, -40 C | schematic | met |
-| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.46 to +0.43 mV | tt | schematic | met |
-| ktc_margin | at least 6 dB | 6.46 dB | ff_hot | schematic | met |
-| integ2_pm | at least 45 deg | 52.5 deg | ss_cold, 85 C | schematic | met |
-| startup | at most 15 us | 9.88 us | ss_cold, -40 C | schematic | met |
+| loop_typ | at most 0.015 FS | 0.0021 FS | tt | extracted integ1 | met |
+| loop_corners | at most 0.015 FS | 0.0063 FS | ff_hot (0.0000 at ss_cold) | extracted integ1 | met |
+| power | at most 1.0 mW | 0.823 mW | tt | extracted integ1 | met |
+| integ1_step | at most 1.0 mV | 11.99 mV | ff_hot, 85 C (5.10 and 7.73 mV at -40 and 27 C, 1.55 mV at tt, 85 C) | extracted | missed |
+| integ1_step (drawn block alone, `signoff/integ1.toml`) | at most 1.0 mV | I1FF mV | ff_hot (I1TT mV at tt, I1SS mV at ss_cold) | extracted | missed |
+| integ1_pm | at least 45 deg | 50.9 deg | ss_cold, 85 C | extracted | met |
+| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.40 to +0.20 mV | tt | extracted | met |
+| ktc_margin | at least 6 dB | 6.46 dB | ff_hot | extracted | met |
+| integ2_pm | at least 45 deg | 48.6 deg | ss_cold, -40 C | schematic | met |
+| startup | at most 15 us | STARTUP us | STARTUPAT | extracted integ1 | met |
 | model_sndr, model_dwa, agreement | | | | | not built (the model) |
 | model_sndr_86, model_sfdr_90 (stretch) | | | | | not built (the model) |
 | ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | | | | not built (the controller's bench and flow) |
@@ -55,23 +56,26 @@ The project's own rows guard cases that the locked rows could miss:
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | schematic | met |
-| loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | schematic | met |
-| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -46.8 mV | ff_hot (-22.7 at tt, -9.6 at ss_cold) | schematic | met |
-| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -149.0 mV | ff_hot (-67.9 at tt, -24.6 at ss_cold) | schematic | missed |
-| integ1_loss (step-independent loss of one cycle) | at most 75 uV | 49.5 uV | ff_hot, 27 C | schematic | met |
-| integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 51.2 deg | ss_cold, 85 C | schematic | met |
-| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | 0.434 mV | ff_hot, 85 C | schematic | met |
-| integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 65.2 deg | ss_cold, 85 C | schematic | met |
+| loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | extracted integ1 | met |
+| loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | extracted integ1 | met |
+| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -60.2 mV | ff_hot (-32.7 at tt, -19.8 at ss_cold) | extracted integ1 | met |
+| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -194.2 mV | ff_hot (-100.3 at tt, -51.8 at ss_cold) | extracted integ1 | missed |
+| integ1_loss (step-independent loss of one cycle) | at most 75 uV | 255 uV | ff_hot, -40 C (104 to 156 uV at tt, 59 to 154 uV at ss_cold) | extracted | missed |
+| integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 43.4 deg | ss_cold, 85 C | extracted | missed |
+| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | SET2 | SET2AT | schematic, driven by the extracted integ1 | SET2ST |
+| integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 64.9 deg | ss_cold, 85 C | schematic | met |
 | sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | schematic | met |
-| sar_done (slowest search from the rise of phase 2) | at most 30 ns | 16.6 ns | ss_cold, -40 C | schematic | met |
-| clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | 1.06 ns (gap_23) | ff_hot, -40 C | schematic | met |
-| clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | 0.84 ns | ff_hot, -40 C | schematic | met |
+| sar_done (slowest search from the rise of phase 2) | at most 30 ns | SARDONE ns | ss_cold, -40 C | schematic | met |
+| clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | CLKGAP ns | CLKGAPAT | extracted integ1 | met |
+| clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | CLKLEAD ns | CLKLEADAT | extracted integ1 | met |
 
 Every row that is missed or not built stands in `signoff/pending` with its reason, so the
-verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`. The power at tt is drawn from VDDA and the three
-reference pins. Beside it, VDDD draws 0.40 uW in the loop run, which is only clkgen's input
-receivers, because the co-simulated controller draws no current.
+verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`. The drawn first integrator misses three rows
+that its schematic meets. Its step falls short at ff_hot, its step-independent loss is too
+large, and its common-mode margin in the non-overlap gap is 2 degrees short at ss_cold, 85 C.
+The design notes give the causes found and every attempt. The power at tt is drawn from VDDA
+and the three reference pins. Beside it, 0.40 draws 0.40 uW in the loop run, which is only
+clkgen's input receivers, because the co-simulated controller draws no current.
 
 Each integrator step is measured from the settled state at the end of its own phase 2. The
 step benches also print the loss of one cycle against step size and sign (10 to 215 mV for the
@@ -80,8 +84,8 @@ model that is not built yet.
 
 Two decks that are no rows give figures of the design review. `signoff run` does not run them,
 because no row uses them. The switch figures are from `signoff sim` at ss_cold on the schematic
-after the benches learnt to find their devices by net, and the SAR figures from the landing
-before, with the same SAR:
+after the benches learnt to find their devices by net, and the SAR figures from an earlier
+landing with the same SAR:
 
 | Deck | Figure | Value | Plan |
 |---|---|---|---|
@@ -119,7 +123,8 @@ integ1_step 3.5 to 6 minutes. The step decks and the loop still miss the plan's 
 ## Layout
 
 The first integrator is drawn by `layout/integ1.tcl`, one Magic script on the kit's device
-generators, and signed off in its own configuration, `signoff/integ1.toml`.
+generators, and signed off in its own configuration, `signoff/integ1.toml`. The modulator's
+configuration simulates its extracted netlist everywhere.
 
 ![The first integrator](doc/integ1_layout.png)
 
@@ -129,43 +134,33 @@ array, and the two halves of the ring amplifier mirrored about the array's axis 
 auto-zero, coupling, load and common-mode capacitors. The array holds the 60 units of 140 fF in
 5 core rows of 13 columns inside a ring of dummies whose plates are tied to vcm. Each core
 column holds one group (Cs1 or Ci1, p or n side), and the columns are placed so that all four
-groups share the centroid of the core.
+groups share the centroid of the core. In the ring amplifier rows, a vssa track lies between
+the first-stage gate's tracks and the second stage's outputs, and the common-mode sense plate
+runs between vdda and vcm, because a femtofarad from either reaches the loop's most sensitive
+nodes.
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | CI |
-| LVS (Magic and netgen) | match, 434 devices and 34 ports | CI |
-| Wiring capacitance (`integ1.wiring_fF`, capacitance only) | 5395 fF | scratch `signoff run --only pex` |
-| Size | 458 x 158 um (72,484 um2) | scratch `signoff run --only lvs` |
-| Planted fault unit_plate_on_neighbour (a unit's bottom plate on its neighbour's switch) | caught by LVS | CI |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/integ1.toml` (RUNCOMMIT) |
+| LVS (Magic and netgen) | match | the same run |
+| Wiring capacitance (`integ1.wiring_fF`, capacitance only) | WIRING fF | the same run |
+| Size | AREA um2 | the same run |
+| Planted fault unit_plate_on_neighbour (a unit's bottom plate on its neighbour's switch) | caught by LVS | the same run |
+| Planted fault autozero_cap_small (both views of the auto-zero capacitors at 0.5 pF) | caught by ktc_margin | the modulator's run |
 
-The extracted block does not hold every row yet, so the modulator's benches still simulate the
-schematic of integ1. These figures of the extracted view come from scratch runs outside CI
-(`signoff sim` on a copy of `signoff/hoopring.toml` that gives integ1 its layout):
-
-| Row | Limit | Extracted | Where | Schematic there |
-|---|---|---|---|---|
-| integ1_step | at most 1.0 mV | 12.05 mV | ff_hot, 85 C | 0.434 mV |
-| integ1_step | at most 1.0 mV | 0.703 mV | tt, 27 C | 0.004 mV |
-| integ1_step | at most 1.0 mV | 0.182 mV | ss_cold, -40 C | 0.196 mV |
-| integ1_loss | at most 75 uV | 267.5 uV | ss_cold, -40 C | under 75 uV |
-| integ1_pm | at least 45 deg | 29.2 deg | ss_cold, -40 C | 50.8 deg |
-| integ1_gap_pm | at least 45 deg | 27.2 deg | ss_cold, 85 C | 51.2 deg |
-| startup | at most 15 us | 9.88 us | ss_cold, -40 C | 9.88 us |
-| ktc_margin | at least 6 dB | 7.04 dB | tt | 7.04 dB |
-
-Note that the schematic of integ1 no longer holds wire-load estimates, because ideal capacitors
-would fail the drawn block's LVS, so the schematic figures above carry no wiring for integ1.
-
-The step misses at ff_hot because about 9 fF of wiring on the second stage's input halves the
-coupling into it, and the common-mode margin falls at ss_cold through about 1.75 fF a side from
-the common-mode sense plates to the second stage's outputs. The design notes give the attempts.
+The step deck of `signoff/integ1.toml` loads the block with integ2's input branch drawn in kit
+devices (Cs2 and its six switches a side, the summing node held at vcm) and the SAR's x1 part,
+so that the row is judged on the extracted block alone. At tt it reads within 8 uV of the
+modulator's deck, which loads it with the schematic of integ2.
 
 ## Crossed corners
 
-Each block's short benches were run once outside CI, on the schematic, at crossings of process,
-supply, temperature and passives that the specification's ranges allow (`signoff sim` with
-these corners added to a scratch copy of the configuration):
+Each block's short benches were run once outside CI at crossings of process, supply,
+temperature and passives that the specification's ranges allow (`signoff sim` with these
+corners added to a scratch copy of the modulator's configuration, so with the extracted first
+integrator). integ1_step ran on the layout before its dead-zone resistors moved 1.9 um clear of
+a tap for DRC, the other benches on the layout of this commit. sar_zero is from the landing
+before, with the same SAR.
 
 | Crossing | Process | Supply | Temp | R and C |
 |---|---|---|---|---|
@@ -179,25 +174,29 @@ these corners added to a scratch copy of the configuration):
 
 | Row | ss, high supply | ff, low supply | ss, low R and C | ff, high R and C | ff, cold, low supply | sf | fs |
 |---|---|---|---|---|---|---|---|
-| integ1_step (at most 1.0 mV) | 0.029 | 0.940 | 0.108 | **18.07** | 0.403 | 0.078 | 0.258 |
-| integ1_loss (at most 75 uV) | 19.8 | 56.0 | 16.4 | **667** | 19.5 | 18.4 | **80.8** |
-| integ1_pm (at least 45 deg) | 70.7 | 85.7 | **41.4** | 92.8 | 84.2 | no figure | 72.6 |
-| integ1_gap_pm (at least 45 deg) | 86.9 | 85.6 | 75.7 | 91.9 | 92.4 | no figure | 91.1 |
-| integ2_pm (at least 45 deg) | 65.6 | 79.9 | 45.1 | 91.2 | 78.7 | 61.9 | 66.4 |
-| integ2_gap_pm (at least 45 deg) | 90.2 | 89.1 | 84.2 | 92.1 | 93.6 | 90.2 | 93.0 |
-| integ2_settling (at most 1.0 mV) | 0.004 | 0.122 | 0.082 | no figure | 0.315 | 0.146 | 0.307 |
-| startup (at most 15 us) | 9.86 | 9.83 | 9.87 | 9.87 | 9.82 | 9.83 | 9.85 |
-| clkgen, least gap (at least 1 ns) | 2.08 | 1.24 | 1.58 | 2.10 | 2.13 | 1.96 | 2.79 |
-| clkgen_lead (at least 0.5 ns) | 1.72 | 0.91 | 1.15 | 1.73 | 1.74 | 1.57 | 2.29 |
+| integ1_step (at most 1.0 mV) | 0.647 | **10.31** | 0.916 | **45.55** | **9.06** | **2.16** | **2.04** |
+| integ1_loss (at most 75 uV) | **182.5** | 60.3 | **321.6** | **765.2** | **692.6** | **125.9** | **361.3** |
+| integ1_pm (at least 45 deg) | 70.2 | 84.7 | 48.0 | 94.6 | 83.7 | 62.5 | 66.2 |
+| integ1_gap_pm (at least 45 deg) | 95.2 | 90.5 | 83.2 | 94.2 | 104.4 | 93.7 | 104.7 |
+| integ2_pm (at least 45 deg) | 67.3 | 81.8 | **39.4** | 91.5 | 80.5 | 60.9 | 64.6 |
+| integ2_gap_pm (at least 45 deg) | 90.2 | 89.3 | 84.8 | 92.1 | 93.7 | 90.3 | 93.1 |
+| integ2_settling (at most 1.0 mV) | I2SSHV | I2FFLV | **no figure** | **no figure** | **no figure** | I2SF | **no figure** |
+| startup (at most 15 us) | SUSSHV | SUFFLV | SUSSLOW | SUFFHIGH | SUFFCOLD | SUSF | SUFS |
+| clkgen, least gap (at least 1 ns) | CKSSHV | CKFFLV | CKSSLOW | CKFFHIGH | CKFFCOLD | CKSF | CKFS |
+| clkgen_lead (at least 0.5 ns) | CLSSHV | CLFFLV | CLSSLOW | CLFFHIGH | CLFFCOLD | CLSF | CLFS |
 | sar_zero code, search time | 8, 12.1 ns | 7, 9.6 ns | 7, 16.0 ns | 7, 10.9 ns | 8, 12.8 ns | 8, 14.3 ns | 8, 16.6 ns |
 
-Four crossings miss, and none is mended yet (signoff/pending, crossed-corners). With fast
-transistors and slow passives the first integrator stops 18 mV short of a 200 mV step, so the
-second integrator's bench, which is driven by a copy of it, gets no valid step either. With slow
-transistors and fast passives the first integrator's phase-1 common-mode loop keeps 41.4
-degrees. At fs the step-independent loss reads 80.8 uV. At sf the loop-gain bench did not finish
-its phase-3 run within 15 minutes and gave no figure. Every other block holds every row at every
-crossing.
+Most crossings miss, and none is mended yet (signoff/pending, crossed-corners). The drawn
+first integrator's step falls short wherever the transistors are fast, by 45.6 mV with slow
+passives at 1.98 V and 85 C, and its step-independent loss misses at six crossings of seven.
+With slow transistors and fast passives the second integrator's phase-1 common-mode loop keeps
+39.4 degrees (it kept 45.1 before the sense switches were widened), and its step bench refuses
+its driver's steps there, because x1 as integ2 samples it at the end of phase 1 is 129.6 mV for
+a 150 mV step. With fast transistors and slow passives the driver's 10 mV step reads 0.18 mV.
+Two integ2_step runs did not finish within the bench's 15-minute limit of that run beside the
+other runs (the limit is 45 minutes now), so they give no figure either. The first integrator's
+phase margins hold at every crossing; at ss with low R and C they read 48.0 degrees, where
+the schematic before this landing read 41.4.
 
 ## Running it
 
