@@ -125,6 +125,13 @@ Limit of the second integrator's step row
    e = 1.0 mV, which is the row's limit. A part that scales with the step is only a gain error
    of integ2, so the bound is conservative.
 
+Second integrator's bench with the drawn driver (open)
+   integ2_step drives integ2 from a copy of the first integrator, which is now its extracted
+   netlist. At ss_cold, -40 and 27 C the driver delivers x1 steps of 129.5 and 132.9 mV where
+   the schedule asks for 150 mV (its 100 mV steps come within 0.3 %), and step_post refuses the
+   p150 entry, so the row has no figure there. integ1_step meets at the same points, so the
+   shortfall belongs to this deck's drive of the larger steps. It is not found yet.
+
 Output common mode below VCM
    In the loop at tt, x1 sat 20 mV and x2 61 mV below VCM at the end of phase 1, and at ff_hot
    50 and 158 mV. Halving the top-plate and summing switches of integ2 moved x2 by only 1.5 mV,

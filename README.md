@@ -29,25 +29,24 @@ V = U + (1 - z^-1)^2 Q.
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/hoopring.toml` of this design outside
-CI (commit RUNCOMMIT, 7 cores, beside the crossed-corner runs), at the worst corner and
-temperature of the row. Every bench of the modulator's configuration simulates the extracted
+The figures below come from the `signoff run` of `make test` in a run of `.ci/run` on a clean
+clone with an empty HOME (commit 7a695ec), at the worst corner and temperature of the row. Every bench of the modulator's configuration simulates the extracted
 netlist of the drawn first integrator (capacitance only) with the schematics of the other
 blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
 (ff, 1.98 V, 85 C, low R and C); rows with temperature points run -40, 27 and 85 C at each corner.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| loop_typ | at most 0.015 FS | 0.0021 FS | tt | extracted integ1 | met |
-| loop_corners | at most 0.015 FS | 0.0063 FS | ff_hot (0.0000 at ss_cold) | extracted integ1 | met |
-| power | at most 1.0 mW | 0.823 mW | tt | extracted integ1 | met |
+| loop_typ | at most 0.015 FS | 0.0000 FS | tt | extracted integ1 | met |
+| loop_corners | at most 0.015 FS | 0.0063 FS | ff_hot (0.0021 at ss_cold) | extracted integ1 | met |
+| power | at most 1.0 mW | 0.825 mW | tt | extracted integ1 | met |
 | integ1_step | at most 1.0 mV | 11.99 mV | ff_hot, 85 C (5.10 and 7.73 mV at -40 and 27 C, 1.55 mV at tt, 85 C) | extracted | missed |
-| integ1_step (drawn block alone, `signoff/integ1.toml`) | at most 1.0 mV | I1FF mV | ff_hot (I1TT mV at tt, I1SS mV at ss_cold) | extracted | missed |
+| integ1_step (drawn block alone, `signoff/integ1.toml`) | at most 1.0 mV | 12.00 mV | ff_hot (0.69 mV at tt, 0.25 mV at ss_cold) | extracted | missed |
 | integ1_pm | at least 45 deg | 50.9 deg | ss_cold, 85 C | extracted | met |
 | integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.40 to +0.20 mV | tt | extracted | met |
 | ktc_margin | at least 6 dB | 6.46 dB | ff_hot | extracted | met |
 | integ2_pm | at least 45 deg | 48.6 deg | ss_cold, -40 C | schematic | met |
-| startup | at most 15 us | STARTUP us | STARTUPAT | extracted integ1 | met |
+| startup | at most 15 us | 9.88 us | ss_cold, -40 C | extracted integ1 | met |
 | model_sndr, model_dwa, agreement | | | | | not built (the model) |
 | model_sndr_86, model_sfdr_90 (stretch) | | | | | not built (the model) |
 | ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | | | | not built (the controller's bench and flow) |
@@ -58,21 +57,22 @@ The project's own rows guard cases that the locked rows could miss:
 |---|---|---|---|---|---|
 | loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | extracted integ1 | met |
 | loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | extracted integ1 | met |
-| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -60.2 mV | ff_hot (-32.7 at tt, -19.8 at ss_cold) | extracted integ1 | met |
-| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -194.2 mV | ff_hot (-100.3 at tt, -51.8 at ss_cold) | extracted integ1 | missed |
+| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -61.4 mV | ff_hot (-33.0 at tt, -16.7 at ss_cold) | extracted integ1 | met |
+| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -197.0 mV | ff_hot (-100.7 at tt, -46.8 at ss_cold) | extracted integ1 | missed |
 | integ1_loss (step-independent loss of one cycle) | at most 75 uV | 255 uV | ff_hot, -40 C (104 to 156 uV at tt, 59 to 154 uV at ss_cold) | extracted | missed |
 | integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 43.4 deg | ss_cold, 85 C | extracted | missed |
-| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | SET2 | SET2AT | schematic, driven by the extracted integ1 | SET2ST |
+| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | 0.449 mV where measured | ff_hot, 85 C; no figure at ss_cold, -40 and 27 C (the driver's 150 mV step arrives as 129.5 and 132.9 mV, which the bench refuses) | schematic, driven by the extracted integ1 | missed |
 | integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 64.9 deg | ss_cold, 85 C | schematic | met |
 | sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | schematic | met |
-| sar_done (slowest search from the rise of phase 2) | at most 30 ns | SARDONE ns | ss_cold, -40 C | schematic | met |
-| clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | CLKGAP ns | CLKGAPAT | extracted integ1 | met |
-| clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | CLKLEAD ns | CLKLEADAT | extracted integ1 | met |
+| sar_done (slowest search from the rise of phase 2) | at most 30 ns | 16.6 ns | ss_cold, -40 C | schematic | met |
+| clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | 1.30 ns (gap_23) | ff_hot, -40 C | extracted integ1 | met |
+| clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | 0.72 ns | ff_hot, -40 C | extracted integ1 | met |
 
 Every row that is missed or not built stands in `signoff/pending` with its reason, so the
 verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`. The drawn first integrator misses three rows
-that its schematic meets. Its step falls short at ff_hot, its step-independent loss is too
-large, and its common-mode margin in the non-overlap gap is 2 degrees short at ss_cold, 85 C.
+that its schematic met. Its step falls short at ff_hot, its step-independent loss is too
+large, and its common-mode margin in the non-overlap gap is 1.6 degrees short at ss_cold, 85 C.
+As the second integrator's driver it also leaves integ2_settling without a figure at ss_cold.
 The design notes give the causes found and every attempt. The power at tt is drawn from VDDA
 and the three reference pins. Beside it, 0.40 draws 0.40 uW in the loop run, which is only
 clkgen's input receivers, because the co-simulated controller draws no current.
@@ -96,27 +96,26 @@ landing with the same SAR:
 
 ## Run time
 
-On this machine (8 cores), the whole of `.ci/run` took 48.3 minutes (2899 s). The modulator's
-`signoff run` set it, and the first integrator's configuration ran beside it. The loop runs are
+On this machine (8 cores), the whole of `.ci/run` took 68.3 minutes (4096 s) on a clean clone
+with an empty HOME. The modulator's `signoff run` set it, and the first integrator's
+configuration ran beside it (15 minutes for its three extracted step runs). The loop runs are
 the floor. Wall minutes of each run, beside the others:
 
 | Bench | Runs | Minutes a run | Plan |
 |---|---|---|---|
-| loop | 3 | 41 to 44 (time-out 90) | at most 30 |
-| integ1_step (schematic) | 9 | 11 to 13 | at most 2 |
-| integ1_step (extracted, `signoff/integ1.toml`) | 3 | 25 to 26 | 15 for the whole configuration |
-| integ2_step | 9 | 6 | at most 2 |
-| sar_levels | 9 | 3.2 to 3.7 | at most 4 |
-| startup | 9 | 1.8 to 2.1 | 1.8 |
-| integ1_loop, integ2_loop | 9 each | 0.9 to 5.1, 0.3 to 0.9 | at most 2 |
-| clkgen | 9 | 1.0 to 1.3 | at most 1 |
-| integ1_offset | 30 | 0.3 to 0.6 | 0.3 |
-| ktc | 3 | under 0.1 | at most 1 |
-| DRC, LVS and extraction of integ1 | | 0.7, 0.2, 0.2 | |
+| loop (extracted integ1) | 3 | 47 to 52 (time-out 90) | at most 30 |
+| integ1_step (extracted) | 9 | 14 to 18 | at most 2 |
+| integ1_step (`signoff/integ1.toml`) | 3 | 15 for the three | 15 for the whole configuration |
+| integ2_step (its driver extracted) | 9 | 13 to 15 | at most 2 |
+| sar_levels | 9 | 3.4 to 4.4 | at most 4 |
+| startup | 9 | 3.2 to 3.7 | 1.8 |
+| integ1_loop, integ2_loop | 9 each | 1.0 to 1.5, 0.2 to 0.6 | at most 2 |
+| clkgen | 9 | up to 1.9 | at most 1 |
+| DRC, LVS and extraction of integ1 | | 0.3, 0.1, 0.1 | |
 
 These are wall times with up to 16 simulations on 8 cores, so they read about twice the time of
-one core alone: a loop run at tt took 28 minutes beside two other runs, and the schematic
-integ1_step 3.5 to 6 minutes. The step decks and the loop still miss the plan's figures
+one core alone. With the extracted first integrator the loop and step runs take about half as
+long again as on the schematic. The step decks and the loop still miss the plan's figures
 (signoff/pending, loop-time). On a 2-core machine the same CI would take well over the
 120-minute limit of a run; that is an estimate, not a run.
 
@@ -141,10 +140,10 @@ nodes.
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/integ1.toml` (RUNCOMMIT) |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/integ1.toml` in the CI run of 7a695ec |
 | LVS (Magic and netgen) | match | the same run |
-| Wiring capacitance (`integ1.wiring_fF`, capacitance only) | WIRING fF | the same run |
-| Size | AREA um2 | the same run |
+| Wiring capacitance (`integ1.wiring_fF`, capacitance only) | 5398 fF | the same run |
+| Size | 72,689 um2 | the same run |
 | Planted fault unit_plate_on_neighbour (a unit's bottom plate on its neighbour's switch) | caught by LVS | the same run |
 | Planted fault autozero_cap_small (both views of the auto-zero capacitors at 0.5 pF) | caught by ktc_margin | the modulator's run |
 
@@ -159,8 +158,9 @@ Each block's short benches were run once outside CI at crossings of process, sup
 temperature and passives that the specification's ranges allow (`signoff sim` with these
 corners added to a scratch copy of the modulator's configuration, so with the extracted first
 integrator). integ1_step ran on the layout before its dead-zone resistors moved 1.9 um clear of
-a tap for DRC, the other benches on the layout of this commit. sar_zero is from the landing
-before, with the same SAR.
+a tap for DRC, and the loop-gain and integ2_step runs before the clock generator's delays grew,
+which they do not use. startup and clkgen ran on this commit. sar_zero is from an earlier landing
+with the same SAR.
 
 | Crossing | Process | Supply | Temp | R and C |
 |---|---|---|---|---|
@@ -180,10 +180,10 @@ before, with the same SAR.
 | integ1_gap_pm (at least 45 deg) | 95.2 | 90.5 | 83.2 | 94.2 | 104.4 | 93.7 | 104.7 |
 | integ2_pm (at least 45 deg) | 67.3 | 81.8 | **39.4** | 91.5 | 80.5 | 60.9 | 64.6 |
 | integ2_gap_pm (at least 45 deg) | 90.2 | 89.3 | 84.8 | 92.1 | 93.7 | 90.3 | 93.1 |
-| integ2_settling (at most 1.0 mV) | I2SSHV | I2FFLV | **no figure** | **no figure** | **no figure** | I2SF | **no figure** |
-| startup (at most 15 us) | SUSSHV | SUFFLV | SUSSLOW | SUFFHIGH | SUFFCOLD | SUSF | SUFS |
-| clkgen, least gap (at least 1 ns) | CKSSHV | CKFFLV | CKSSLOW | CKFFHIGH | CKFFCOLD | CKSF | CKFS |
-| clkgen_lead (at least 0.5 ns) | CLSSHV | CLFFLV | CLSSLOW | CLFFHIGH | CLFFCOLD | CLSF | CLFS |
+| integ2_settling (at most 1.0 mV) | not run | not run | **no figure** | **no figure** | **no figure** | 0.118 | **no figure** |
+| startup (at most 15 us) | 9.86 | 9.83 | 9.87 | 9.87 | 9.82 | 9.83 | 9.85 |
+| clkgen, least gap (at least 1 ns) | 2.53 | 1.49 | 1.84 | 2.64 | 2.61 | 2.29 | 3.44 |
+| clkgen_lead (at least 0.5 ns) | 1.57 | 0.74 | 0.91 | 1.61 | 1.56 | 1.29 | 2.11 |
 | sar_zero code, search time | 8, 12.1 ns | 7, 9.6 ns | 7, 16.0 ns | 7, 10.9 ns | 8, 12.8 ns | 8, 14.3 ns | 8, 16.6 ns |
 
 Most crossings miss, and none is mended yet (signoff/pending, crossed-corners). The drawn
@@ -194,7 +194,8 @@ With slow transistors and fast passives the second integrator's phase-1 common-m
 its driver's steps there, because x1 as integ2 samples it at the end of phase 1 is 129.6 mV for
 a 150 mV step. With fast transistors and slow passives the driver's 10 mV step reads 0.18 mV.
 Two integ2_step runs did not finish within the bench's 15-minute limit of that run beside the
-other runs (the limit is 45 minutes now), so they give no figure either. The first integrator's
+other runs (the limit is 45 minutes now), so they give no figure either, and two more were
+stopped unfinished to free the machine for CI. The first integrator's
 phase margins hold at every crossing; at ss with low R and C they read 48.0 degrees, where
 the schematic before this landing read 41.4.
 
