@@ -160,12 +160,10 @@ rirstb nirstb irst_b 100
 
 def sar_load(node, plate, bottom, units, width, supply):
     """Switched MIM units that a SAR input part puts on node in phase 1."""
-    lines = [f"xs{plate}n {node} ph1 {bottom} 0 sky130_fd_pr__nfet_01v8_lvt w={width[0]} l=0.15 "
-             f"ad={0.29 * width[0]:g} as={0.29 * width[0]:g} pd={2 * width[0] + 0.58:g} ps={2 * width[0] + 0.58:g}",
-             f"xs{plate}p {node} ph1_b {bottom} {supply} sky130_fd_pr__pfet_01v8_lvt w={width[1]} l=0.35 "
-             f"ad={0.29 * width[1]:g} as={0.29 * width[1]:g} pd={2 * width[1] + 0.58:g} ps={2 * width[1] + 0.58:g}",
-             f"xr{plate}n vcm ph2 {bottom} 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             f"xr{plate}p vcm ph2_b {bottom} {supply} sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58"]
+    lines = [f"xs{plate}n {node} ph1 {bottom} 0 {switch('nfet', width[0], 0.15)}",
+             f"xs{plate}p {node} ph1_b {bottom} {supply} {switch('pfet', width[1], 0.35)}",
+             f"xr{plate}n vcm ph2 {bottom} 0 {switch('nfet', 2, 0.15)}",
+             f"xr{plate}p vcm ph2_b {bottom} {supply} {switch('pfet', 6, 0.35)}"]
     for unit in range(units):
         lines.append(f"xc{plate}{unit} {bottom} vcm sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2")
     return lines
