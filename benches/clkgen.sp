@@ -39,7 +39,7 @@ rdwa dwa_src dwa_en 1k
 * controller, co-simulated as in the loop
 xctrl clk rst_n dwa_en d3 d2 d1 d0 p1 p2 p3 irst_req
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
-+ dout3 dout2 dout1 dout0 dv ctrl_cosim
++ dout3 dout2 dout1 dout0 dv vddd 0 ctrl_cosim
 
 * analog core, so that every phase line carries the switches and wires of the blocks
 xcore vinp vinn vrefp vrefn vcm p1 p2 p3 irst_req

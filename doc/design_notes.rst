@@ -141,9 +141,16 @@ Output common mode below VCM
    of x1 as well as its difference, because each Cs2 bottom plate goes to VCM in phase 3, and
    only the slow common-mode feedback of its ring amplifier pulls x2 back. Joining the two Cs2
    bottom plates in phase 3, in place of the two switches to VCM, took x2 to +11 mV at tt and
-   +17 mV at ff_hot in 47-sample runs, and lowered integ2's phase-3 common-mode margin at
-   ss_cold, 85 C, from 75 to 54 degrees. [Keep this sentence only once the integ2 change has
-   landed; until then write that the change is proposed.]
+   +17 mV at ff_hot in 47-sample runs on an earlier ring amplifier.
+
+Joined Cs2 bottom plates (tried, not kept)
+   With the drawn first integrator in the loop, the joined bottom plates took x2 from -197.0 to
+   -3.7 mV at ff_hot (96-cycle loop run). The plates then float for the common mode in phase 3,
+   so Cs2 no longer loads integ2's summing nodes in that loop and its feedback factor about
+   doubles. integ2_pm fell to 23.3 degrees at ss_cold, -40 C (phase-3 common-mode loop, 27.9 at
+   85 C) and 44.7 degrees at tt, -40 C, and the loop bench's AC run at ff_hot, 27 C returned no
+   usable crossing. The change was taken back, and loop_x2_cm stays open. Keeping it would need
+   a common-mode load on the summing nodes in phase 3 that the differential loop does not see.
 
 SAR quantizer
 -------------
@@ -208,6 +215,19 @@ Non-overlap with the extracted first integrator
    0.98 ns (phase 2 to 3) at ff_hot, -40 C. The delay MIMs grew from 5.6 to 6.6 um (phase 1),
    4.7 to 5.4 um (phase 2) and 4.7 to 5.6 um (phase 3), and the gaps read 1.30 to 1.45 ns there
    and at most 3.55 ns at ss_cold.
+
+Controller
+----------
+
+SAR budget against the DWA logic
+   The first routed run of the controller missed setup by 3.49 ns at the slow corner (ss, 1.60 V,
+   -40 C) and by 0.24 ns at the fast one, on the path from sar_d to the DWA pointer and sel. Its
+   constraints gave the SAR the whole 30 ns after phase 2 rises, and phase 2 rises 9.13 ns after
+   its request at ss_cold, -40 C, so the code could settle 0.87 ns before the capture edge. The
+   rotation and the pointer's wrap need about 4.6 ns at the slow corner. The SAR now gets 25 ns
+   (row sar_done, 16.6 ns measured at ss_cold, -40 C), the code's input delay is 14.13 ns, and
+   the routed controller meets setup with 0.505 ns at slow and 1.356 ns at fast. The worst path
+   at slow is now the sel output against phase 3.
 
 Layout of the first integrator
 ------------------------------

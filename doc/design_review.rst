@@ -56,8 +56,9 @@ so.
      - Costs margin
      - Each bit starts at its trial value, so a cut-short search leaves the middle of the open
        range. Every D line is at a rail at capture, and adc_bridge has in_low equal to in_high.
-     - ``benches/sar_zero.sp`` at ss_cold (figures in the README). The controller's bench with
-       x and z on sar_d is not built yet and stands in signoff/pending.
+     - ``benches/sar_zero.sp`` at ss_cold (figures in the README), and the controller's
+       testbench, which drives x and z on sar_d and checks that sel and the pointer stay known
+       (rows ctrl_bench and ctrl_reset).
    * - R6
      - The CI time did not add up with the start-up run costed as a loop, and a 6-minute loop
        run would take CI past 120 minutes on 2 cores.
@@ -143,8 +144,13 @@ so.
    * - R17
      - The controller drives the core through ideal bridge edges, not through the kit's cells.
      - Costs margin
-     - The bridges will feed the kit's sky130_fd_sc_hd buffers at transistor level.
-     - Not built yet: it comes with the controller's flow and stands in signoff/pending.
+     - Every controller output reaches the core through the kit's sky130_fd_sc_hd__buf_4 at
+       transistor level, the cell that the stock flow places on each output port. The flow's
+       constraints hold each sel port to 1.73 ns from its register's clock pin, which is the
+       2.03 ns from the p3 request to phase 3 at ff_hot, -40 C less a 0.3 ns margin.
+     - The loop and clkgen benches (rows loop_typ, loop_corners and the clkgen rows) with the
+       buffers, and the routed controller's setup slack at both corners (rows ctrl_setup_slow
+       and ctrl_setup_fast).
    * - S1
      - One 200 mV step cannot show a residue that follows the sign of the step. Taken as
        0.9 mV times sign(u - v), it passes integ1_step but folds shaped noise into the band and
