@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoopring.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim unit loop sim signoff pending test clean layout png
+.PHONY: all deps cosim unit loop sim signoff pending test clean layout png plots
 
 all: cosim
 
@@ -85,6 +85,12 @@ png: doc/integ1_layout.png
 
 doc/integ1_layout.png: build/layout/integ1.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/integ1.gds $@
+
+# Simulate and draw the datasheet plots
+# The three extracted step runs take 10 to 15 minutes each, and two simulations run at once.
+PLOTS ?=
+plots: deps png
+	$(PYTHON) doc/plots.py $(PLOTS)
 
 pending:
 	@echo "Open items (signoff/pending):"

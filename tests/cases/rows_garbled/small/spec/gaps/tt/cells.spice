@@ -1,0 +1,4 @@
+* The cells of bench gaps
+* other
+.subckt other a b
+.ends

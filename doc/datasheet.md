@@ -1,0 +1,325 @@
+# hoopring datasheet
+
+hoopring is a second-order feed-forward delta-sigma modulator for SKY130. It samples at
+10 MS/s with an oversampling ratio of 64, so its signal band is 78.125 kHz, and it is meant as
+the baseband ADC of a narrowband IoT receiver, with a target of 78 dB SNDR in that band.
+
+Each sample takes three phases of a 50 MHz clock. In phase 1 the quantizer samples the input
+and both integrator outputs. In phase 2 it converts while both ring amplifiers reset and
+auto-zero. In phase 3 the integrators amplify with the new DAC code. The two switched-capacitor
+integrators are built on self-biased ring amplifiers, so the IP needs no bias current from you.
+A 4-bit asynchronous SAR quantizer sums the input and both integrator outputs passively in its
+own sampling array (weights 1, 2, 1). A controller in SystemVerilog sequences the phases and
+rotates the 15 DAC units of the first integrator by data-weighted averaging (DWA). The loop
+realises V = U + (1 - z^-1)^2 Q.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | input | Differential analog input, centred on VCM |
+| VREFP, VREFN | input | DAC and quantizer references, 1.3 V and 0.5 V |
+| VCM | input | Common-mode reference, 0.9 V |
+| VDDA | supply | Analog supply of the integrators, the SAR and the phase generator |
+| VDDD | supply | Supply of the controller and of the phase generator's input receivers |
+| VSSA | ground | Common ground |
+| CLK | input | 50 MHz clock, VDDD levels |
+| RST_N | input | Active-low reset, VDDD levels |
+| DWA_EN | input | High to rotate the DAC units by DWA, low for plain thermometer selection |
+| DOUT[3:0] | output | Output code, offset binary 0 to 15, VDDD levels |
+| DV | output | High for one CLK period when a new DOUT is registered |
+
+The analog core (`hoopring_core`) contains 20 pF of MIM decoupling on each of VREFP, VREFN and
+VCM, sized for a reference source of 50 ohm. Between the controller and the core run
+the phase requests (p1, p2, p3, irst_req), the unit selects sel[14:0] and the SAR's code
+d[3:0] with its ready flag (rdy). You do not drive these yourself.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| VREFP | | 1.3 | | V |
+| VCM | | 0.9 | | V |
+| VREFN | | 0.5 | | V |
+| Reference source resistance | | 50 | | ohm |
+| Full scale, differential | | 1.6 | | V peak-to-peak |
+| Input source resistance, each side | | 100 | | ohm |
+| CLK frequency | | 50 | | MHz |
+| CLK edges | | 0.5 | | ns |
+| Output sample rate | | 10 | | MS/s |
+| Load on DOUT and DV | | 10 | | fF |
+
+Full scale (FS) is the DAC's extreme levels, +-0.8 V differential. An input u in FS is applied
+as VINP = VCM + 0.4 u and VINN = VCM - 0.4 u. A code k stands for (2k - 15)/15 FS, so one step
+of the quantizer is 2/15 FS (106.7 mV). The SAR
+switches its groups to VREFP and VREFN rather than to the supplies, so its thresholds follow
+full scale and not VDDA.
+
+The corners used for sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows marked with temperature points are run at -40,
+27 and 85 C at each of these corners.
+
+## Phase timing
+
+The controller divides CLK into five slots of 20 ns. The phase generator turns its three
+one-hot requests into non-overlapping phases with at least 1 ns between any two, and opens the
+top-plate switches (phase 1e) at least 0.5 ns before the bottom-plate switches so that the
+sampling is bottom-plate sampling.
+
+| Slots | Phase | First integrator | Second integrator | SAR | Ring amplifiers |
+|---|---|---|---|---|---|
+| 0 | 1, sample | Cs1 samples u, Ci1 holds x1 | Cs2 samples x1, Ci2 holds x2 | Array samples u, x1 and x2 | Hold x1 and x2 against the sampling load |
+| 1 and 2 | 2, convert | Cs1 and Ci1 float | Cs2 and Ci2 float | 4-bit asynchronous search | Reset and auto-zero, common-mode feedback refreshed |
+| 3 and 4 | 3, amplify | Cs1 bottom plates to VREFP or VREFN by sel, charge into Ci1 | Charge into Ci2 | Idle, holds its code | Amplify |
+
+The SAR must finish within 30 ns of the rise of phase 2, which lasts about 39 ns. The
+controller captures the SAR code at the clock edge that starts slot 3 and registers DOUT, DV and
+the unit selects at that edge, so the selects settle before phase 3 rises. DV is high for that
+one clock period, so you read DOUT at the next rising edge of CLK, or at any time until the
+next DV.
+
+## Reset and start-up
+
+While RST_N is low, the controller holds phase 2 and asserts an integrator reset that clears
+Ci1 and Ci2, and the ring amplifiers bias themselves and auto-zero. The release of RST_N is
+synchronised to CLK by two flip-flops, and the first phase-1 request rises at the third rising
+edge of CLK after the release.
+
+Keep RST_N low until the supplies are up and the ring amplifiers have settled. The startup row
+below bounds the time from the start of a 10 us supply ramp until both amplifiers' supply
+current and auto-zeroed outputs are within 10 % and 10 mV of their final values, held in
+phase 2. The loop benches release RST_N 0.5 us into a run whose supplies are already up.
+
+With DWA_EN high, each code k selects the next k units after those of the previous sample, so
+every unit is used equally often and unit mismatch is shaped out of the band. With DWA_EN low,
+code k selects units 0 to k - 1. DWA_EN is meant to be tied. It is read at each capture.
+
+## Performance
+
+The rows below are those of both sign-off configurations. `signoff/hoopring.toml` judges the
+modulator and its blocks, and simulates the extracted netlist of the drawn first integrator
+(capacitance only) in every bench that contains it, with the schematics of the other blocks.
+`signoff/integ1.toml` judges the drawn first integrator alone. The view of each row says
+which blocks were extracted. A row that is missed or not built stands on the project's pending
+list, and its reason follows each table.
+
+The power row is drawn from VDDA and the three reference pins. The controller's VDDD power is
+not in it, and is not simulated, because the co-simulated controller draws no current.
+
+Rows of the real-number model, its agreement with the transistors, and the controller's bench
+and flow are not built yet. The SNDR of the modulator is therefore not shown here yet.
+
+<!-- rows: generated by doc/rows.py from here on; edit that script, not this part -->
+
+This part is generated by doc/rows.py from the report.json of each configuration's sign-off run, the rows of its configuration and the pending list. Each row's view is read from the netlist that signoff wrote for its bench.
+
+### Configuration hoopring
+
+From the CI run of commit 7a695ec: `signoff run signoff/hoopring.toml`, verdict OPEN, report written 2026-12-20 18:15 UTC.
+
+Rows of the specification:
+
+| Row | Limit | Worst figure | Where | All values | View | Status |
+|---|---|---|---|---|---|---|
+| loop_typ | at most 0.015 FS | 0 FS | tt, vin_fs 0.4 | 1 value | extracted integ1 | met |
+| loop_corners | at most 0.015 FS | 0.00625 FS | ff_hot, vin_fs 0.4 | 0 to 0.00625 (3 values) | extracted integ1 | met |
+| power | at most 1 mW | 0.8253 mW | tt, vin_fs 0.4 | 1 value | extracted integ1 | met |
+| integ1_step | at most 1 mV | 11.99 mV | ff_hot, 85 C | 0.2449 to 11.99 (9 values, 4 outside) | extracted | missed |
+| integ1_pm | at least 45 deg | 50.88 deg | ss_cold, 85 C | 50.88 to 93.59 (9 values) | extracted | met |
+| integ1_offset | -3 to 3 mV (3 sigma of 30 samples) | -0.5215 mV | tt, 3 sigma of 30 samples | -0.5215 to 0.3639 (2 values) | extracted | met |
+| ktc_margin | at least 6 dB | 6.459 dB | ff_hot | 6.459 to 7.582 (3 values) | extracted | met |
+| integ2_pm | at least 45 deg | 48.65 deg | ss_cold, -40 C | 48.65 to 88.44 (9 values) | schematic | met |
+| startup | at most 15 us | 9.877 us | ss_cold, -40 C | 9.843 to 9.877 (9 values) | extracted integ1 | met |
+| model_sndr | at least 78 dB (each of 3 samples) | none |  |  | model (planned) | not built |
+| model_dwa | at least 6 dB (each of 3 samples) | none |  |  | model (planned) | not built |
+| model_sndr_86 (stretch) | at least 86 dB (each of 3 samples) | none |  |  | model (planned) | stretch, not measured |
+| model_sfdr_90 (stretch) | at least 90 dB (each of 3 samples) | none |  |  | model (planned) | stretch, not measured |
+| agreement | at most 0.005 FS | none |  |  | model against transistors (planned) | not built |
+| ctrl_bench | at most 0 | none |  |  | RTL (planned) | not built |
+| ctrl_reset | at most 0 | none |  |  | RTL (planned) | not built |
+| ctrl_setup_slow | at least 0 ns | none |  |  | routed netlist (planned) | not built |
+| ctrl_hold_slow | at least 0 ns | none |  |  | routed netlist (planned) | not built |
+| ctrl_setup_fast | at least 0 ns | none |  |  | routed netlist (planned) | not built |
+| ctrl_hold_fast | at least 0 ns | none |  |  | routed netlist (planned) | not built |
+| ctrl_route | at most 0 | none |  |  | routed netlist (planned) | not built |
+
+The project's own rows:
+
+| Row | Limit | Worst figure | Where | All values | View | Status |
+|---|---|---|---|---|---|---|
+| loop_unfinished | at most 0 | 0 | tt, vin_fs 0.4 | 0 to 0 (3 values) | extracted integ1 | met |
+| loop_quantizer | at most 0 | 0 | tt, vin_fs 0.4 | 0 to 0 (3 values) | extracted integ1 | met |
+| loop_x1_cm | -100 to 100 mV | -61.42 mV | ff_hot, vin_fs 0.4 | -61.42 to -16.67 (3 values) | extracted integ1 | met |
+| loop_x2_cm | -100 to 100 mV | -197 mV | ff_hot, vin_fs 0.4 | -197 to -46.75 (3 values, 2 outside) | extracted integ1 | missed |
+| integ1_loss | at most 75 uV | 255.1 uV | ff_hot, -40 C | 59.25 to 255.1 (9 values, 8 outside) | extracted | missed |
+| integ2_settling | at most 1 mV | no value from 2 of 9 runs |  |  | extracted integ1 | no figure |
+| sar_code_errors | at most 0 | 0 | tt, -40 C | 0 to 0 (9 values) | schematic | met |
+| sar_done | at most 25 ns | 16.59 ns | ss_cold, -40 C | 7.173 to 16.59 (9 values) | schematic | met |
+| integ1_gap_pm | at least 45 deg | 43.42 deg | ss_cold, 85 C | 43.42 to 105.2 (9 values, 1 outside) | extracted | missed |
+| integ2_gap_pm | at least 45 deg | 64.95 deg | ss_cold, 85 C | 64.95 to 94.33 (9 values) | schematic | met |
+| clkgen_gap_31 | at least 1 ns | 1.336 ns | ff_hot, -40 C | 1.336 to 3.341 (9 values) | extracted integ1 | met |
+| clkgen_gap_12 | at least 1 ns | 1.445 ns | ff_hot, -40 C | 1.445 to 3.547 (9 values) | extracted integ1 | met |
+| clkgen_gap_23 | at least 1 ns | 1.303 ns | ff_hot, -40 C | 1.303 to 3.227 (9 values) | extracted integ1 | met |
+| clkgen_gap_reset | at least 1 ns | 1.407 ns | ff_hot, -40 C | 1.407 to 3.432 (9 values) | extracted integ1 | met |
+| clkgen_lead | at least 0.5 ns | 0.7213 ns | ff_hot, -40 C | 0.7213 to 1.882 (9 values) | extracted integ1 | met |
+
+Rows that are not met, with the reason that the pending list gives:
+
+- integ1_step: missed on the extracted first integrator at ff_hot: 5.10 and 7.73 mV at -40 and 27 C and 11.99 mV at 85 C, and 1.55 mV at tt, 85 C, against 1.0 mV (0.24 to 0.68 mV at ss_cold and at tt, -40 and 27 C); the cause and the attempts are those of integ1:spec:integ1_step
+- model_sndr: the real-number model is not built yet
+- model_dwa: the real-number model is not built yet
+- model_sndr_86: a stretch row gates nothing; signoff notes: there is no [[bench]] named model yet
+- model_sfdr_90: a stretch row gates nothing; signoff notes: there is no [[bench]] named model yet
+- agreement: the agree bench (transistor loop against the model) is not built yet
+- ctrl_bench: the controller's self-checking bench is not built yet (pending at the time of the run)
+- ctrl_reset: the controller's Icarus reset test is not built yet (pending at the time of the run)
+- ctrl_setup_slow: the controller's OpenROAD flow script is not built yet (pending at the time of the run)
+- ctrl_hold_slow: the controller's OpenROAD flow script is not built yet (pending at the time of the run)
+- ctrl_setup_fast: the controller's OpenROAD flow script is not built yet (pending at the time of the run)
+- ctrl_hold_fast: the controller's OpenROAD flow script is not built yet (pending at the time of the run)
+- ctrl_route: the controller's OpenROAD flow script is not built yet (pending at the time of the run)
+- loop_x2_cm: missed with the extracted first integrator at ff_hot: -197.0 mV against +-100 mV (-100.7 mV at tt, -46.8 mV at ss_cold; x1 -61.4 mV at ff_hot); integ2 integrates the common mode of x1 because its Cs2 bottom plates go to VCM in phase 3, and joining them in phase 3 is not made yet
+- integ1_loss: missed on the extracted first integrator: 255 uV at ff_hot, -40 C against 75 uV (104 to 156 uV at tt, 59 to 154 uV at ss_cold, where 85 C meets it); part of it is the unit bottom-plate tracks passing under the Ci1 groups' top-plate straps (0.63 to 0.66 fF a unit into a summing node, a unit weight error of about +-0.47 % by slice column), which is not shielded yet, and a term of the opposite sign is not located yet (design notes)
+- integ2_settling: not measured at ss_cold, -40 and 27 C: the bench's driver, the extracted first integrator, gives x1 steps of 129.5 and 132.9 mV where 150 mV is asked (100 mV steps come within 0.3 %), so step_post refuses the p150 entry of the loss table; 0.18 mV at ss_cold, 85 C and under 0.05 mV at tt; why the driver falls short only there in this deck, while integ1_step meets at ss_cold, is not found yet
+- integ1_gap_pm: missed on the extracted first integrator at ss_cold, 85 C: 43.4 deg against 45 (common mode in the non-overlap gap; 50.9 deg in phases 3 and 1 there); the wiring on the second stage's outputs adds a pole, and a larger output load, degeneration, Miller capacitance or less coupling gain each meet it only by missing integ1_step; the attempts are recorded in the design notes
+
+What the rows measure:
+
+- loop_typ: transistors, whole loop with the controller, +0.4 FS DC input through the source resistance, 96 cycles: |mean of the last 64 codes - input|
+- loop_corners: the same run at every corner
+- power: transistors, 10 MS/s: mean power drawn from VDDA and the three reference pins over the last 64 cycles of the loop run
+- integ1_step: first integrator, 200 mV differential input step: |differential output at the end of the amplification phase - ideal charge-transfer value|
+- integ1_pm: ring amplifier in the first integrator's feedback, loop broken at its settled operating point; the lower of the amplification-phase and hold-phase loops
+- integ1_offset: first integrator's input-referred offset after the auto-zero phase, without trim: mean +- 3 sigma of the fixed-seed mismatch run
+- ktc_margin: in-band kT/C noise of the first integrator at 85 C, capacitances simulated at the corner, below the noise that 78 dB SNDR at -6 dBFS allows
+- integ2_pm: ring amplifier in the second integrator's feedback, loop broken at its settled operating point; the lower of the amplification-phase and hold-phase loops
+- startup: both self-biased ring amplifiers from a 0 to VDDA supply ramp of 10 us: time from the ramp's start until each amplifier's supply current and auto-zeroed output hold within 10% and 10 mV of their final values
+- model_sndr: model with this corner's block parameters, -6 dBFS sine, DWA on, unit mismatch of the sample and the kT/C plus .noise estimate: SNDR over 78 kHz
+- model_dwa: the same model and mismatch, noise estimate off: largest in-band harmonic with DWA off less the largest with DWA on
+- model_sfdr_90: in-band SFDR of the model with DWA on
+- agreement: |mean of the last 64 of 96 codes, transistors - the same from the model| at each DC input
+- ctrl_bench: self-checking bench of the controller against its reference model of the phase schedule and DWA
+- ctrl_reset: Icarus reset test: output bits that are X or Z after reset
+- ctrl_setup_slow: stock OpenROAD flow on sky130_fd_sc_hd, routed: worst setup slack at the slow corner with 5% derate
+- ctrl_route: violations left by the detailed router
+- loop_unfinished: SAR conversions of the loop run that were not finished when the controller captured them
+- loop_quantizer: loop run: codes that differ from the ideal code of u + 2 x1 + x2 at the sampling instant, where that sum lies more than a quarter step from every threshold
+- loop_x1_cm: loop run: common mode of x1 less VCM, read 1 ns after each fall of the phase-1 request and averaged over samples 33 to 96
+- loop_x2_cm: loop run: common mode of x2 less VCM, read 1 ns after each fall of the phase-1 request and averaged over samples 33 to 96
+- integ1_loss: first integrator: the part of the per-cycle loss that does not scale with the step, or that follows its sign, extrapolated to a zero step from the 10 and 25 mV steps of each sign; the worse sign
+- integ2_settling: second integrator loaded by the x2 part of the SAR array, fed by a first integrator: |x2 at the end of phase 3 - x2 at the end of phase 2 - x1 as sampled|, x1 = +-100 mV, the worse sign
+- sar_code_errors: SAR alone: wrong codes with y a quarter step either side of each of the 15 thresholds
+- sar_done: SAR alone: slowest conversion, from the rise of phase 2 to the last decision; the controller's timing constraints give the SAR 25 ns of phase 2's 39
+- integ1_gap_pm: the first integrator's loop, as integ1_pm, in the non-overlap gap where the ring amplifier drives its output with no sampling load
+- integ2_gap_pm: the second integrator's loop, as integ2_pm, in the non-overlap gap where the ring amplifier drives its output with no sampling load
+- clkgen_gap_31: phase generator in the core: phase 3 off to phase 1 or 1e starting on
+- clkgen_gap_12: phase generator in the core: phase 1 and 1e off to phase 2 starting on
+- clkgen_gap_23: phase generator in the core: phase 2 off to phase 3 starting on
+- clkgen_gap_reset: phase generator in the core: the reset's phase 2 off to the first phase 1 or 1e starting on
+- clkgen_lead: phase generator in the core: phase 1e off to phase 1 starting off (bottom-plate sampling)
+
+| Check | Item | Result | Status |
+|---|---|---|---|
+| lock | files | 0 of 2 locked files are missing or changed | pass |
+| lock | limits | 0 locked limits files of this name are not included | pass |
+| faults | autozero_cap_small | caught by spec:ktc_margin | pass |
+
+### Configuration integ1
+
+From the CI run of commit 7a695ec: `signoff run signoff/integ1.toml`, verdict OPEN, report written 2026-12-20 17:22 UTC.
+
+Rows of the specification:
+
+| Row | Limit | Worst figure | Where | All values | View | Status |
+|---|---|---|---|---|---|---|
+| integ1_step | at most 1 mV | 12 mV | ff_hot | 0.2458 to 12 (3 values, 1 outside) | extracted | missed |
+
+Rows that are not met, with the reason that the pending list gives:
+
+- integ1_step: missed on the extracted first integrator at ff_hot: 12.00 mV against 1.0 mV (0.69 mV at tt, 0.25 mV at ss_cold); at ff_hot the output pfet is driven only part way during the tail, because the first stage's gain and the second stage's swing fall with a fast process at 1.98 V, and every change that raises them costs the margin at ss_cold, 85 C (integ1_gap_pm); the attempts are recorded in the design notes
+
+What the rows measure:
+
+- integ1_step: extracted first integrator with its ring amplifier, switches and unit DAC, loaded by its next stages, 200 mV differential input step: |differential output at the end of the amplification phase - ideal charge-transfer value|
+
+| Figure | Value |
+|---|---|
+| integ1.area_um2 | 72689 |
+| integ1.wiring_fF | 5398 |
+
+| Check | Item | Result | Status |
+|---|---|---|---|
+| lock | files | 0 of 2 locked files are missing or changed | pass |
+| lock | limits | 0 locked limits files of this name are not included | pass |
+| drc | integ1 | no violation | pass |
+| lvs | integ1 | 434 devices and 34 ports match | pass |
+| pex | integ1 | 5398 fF and 0 resistors of wiring in build/signoff/integ1/netlists/integ1.spice | pass |
+| faults | unit_plate_on_neighbour | caught by lvs:integ1 | pass |
+
+<!-- rows: end of the generated part -->
+
+## Plots
+
+Every plot except the layout is simulated and drawn by `make plots` (doc/plots.py), which runs
+`signoff sim signoff/hoopring.toml` for its benches and writes the runs under build/plots. The
+bench, corner and view are written on each plot. These runs are separate from the sign-off run
+above. Where a plot prints a figure of a row, its run gave the same value as the sign-off run at
+that corner and temperature.
+
+### Step response of the first integrator
+
+![Step response of the first integrator](integ1_step.png)
+
+The first integrator, extracted, settles 200 mV steps of both signs in phase 3 at tt (27 C),
+ss_cold (-40 C) and ff_hot (85 C). The upper plot shows x1 through the locked cycles and the
+lower one the distance from the ideal charge-transfer value through the phase 3 of the worst
+step, against the 1 mV limit at the end of phase 3. The deck is the integ1_step deck as
+benches/step_stimulus.py writes it, with a `wrdata` of x1 added, on the header and netlist that
+`signoff sim` wrote for integ1_loop at the same corner and temperature (the extracted first
+integrator, the second integrator's schematic, and the SAR's x1 load in kit devices). The deck
+runs in the ngspice settings that signoff wrote beside them, because the step error reads
+differently without them.
+
+### Loop gain of the first integrator's ring amplifier
+
+![Loop gain of the ring amplifier in the first integrator](integ1_loop.png)
+
+The loop of the ring amplifier in the first integrator, broken at its settled operating point,
+at ss_cold and 85 C, which is the worst case of integ1_pm. The six curves are the differential
+and common-mode loops in phase 3, in phase 1 and in the non-overlap gap. The row integ1_pm takes
+the lower margin of phases 3 and 1, and integ1_gap_pm the margin in the gap. The curves are the
+loop.dat files of `signoff sim signoff/hoopring.toml integ1_loop --corner ss_cold --at temp=85`
+(benches/integ_loop.py) on the extracted first integrator.
+
+### Start-up
+
+![Start-up from a supply ramp](startup.png)
+
+Both ring amplifiers from a 10 us supply ramp at ss_cold and -40 C, the worst case of the
+startup row. The upper plot shows each amplifier's supply current beside a copy that was
+powered up settled, and the lower one the auto-zeroed outputs. The dash-dot lines are the
+settle times that benches/startup_post.py reads. The run is `signoff sim
+signoff/hoopring.toml startup --corner ss_cold --at temp=-40`, with the first integrator
+extracted.
+
+### Output spectrum of the model
+
+The spectrum of the model with DWA on and off is not plotted yet. The plot takes its block
+parameters from a run of the model bench at tt, and that bench is not part of the sign-off
+configuration yet, so `make plots` fails on this plot with that reason until it is. Once it is,
+the plot shows the spectrum of a -6 dBFS sine with DWA on and off, with the noise estimate off
+as in the model_dwa row.
+
+## Layout of the first integrator
+
+![Layout of the first integrator](integ1_layout.png)
+
+The first integrator is drawn by layout/integ1.tcl on the kit's device generators, and the plot
+is made by `make png` from the GDS that it writes. From left to right are the input, reference,
+phase and supply buses, the 15 DAC unit slices, the unit array, and the two halves of the ring
+amplifier, mirrored about the array's axis. The array holds 60 units of 140 fF in five core
+rows of 13 columns, inside a ring of dummy units whose plates are tied to VCM. Each core column
+holds one group (Cs1 or Ci1, p or n side), and all four groups share the centroid of the core.
+Its DRC, LVS, extraction and area are in the table of the integ1 configuration above.
