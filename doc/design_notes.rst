@@ -216,6 +216,26 @@ Non-overlap with the extracted first integrator
    4.7 to 5.4 um (phase 2) and 4.7 to 5.6 um (phase 3), and the gaps read 1.30 to 1.45 ns there
    and at most 3.55 ns at ss_cold.
 
+Model
+-----
+
+Step schedule of the model's block run
+   A first schedule of the model's integ1 steps started from zero and climbed, so the 100 and
+   25 mV steps of each sign were taken at different levels of x1. x1 moves by about 0.9 % of
+   its level each cycle at tt, and that term read as a loss that follows the sign of the step
+   and gave 69 dB. The steps are now placed symmetrically about zero, so the level-dependent
+   part reads as gain (g1) and only the loss of one cycle stays in the table.
+
+Loss of the first integrator sets the modulator's SNDR
+   On the extracted first integrator, the part of the per-cycle loss that follows the sign of
+   the step (the loss table less gain and offset) is about +-65 uV at tt, 27 C, which gives
+   82.0 dB in the model. It is about +-220 uV at tt, -40 C (76.1 dB), 200 to 560 uV at ss_cold
+   (73.4 dB) and 0.4 to 1.4 mV at ff_hot (63 to 65 dB). It enters x1 unshaped, and it also sets
+   the largest in-band harmonic at -74 to -81 dBc, above the harmonics that the unit mismatch
+   leaves (0.05 to 0.07 % a unit), so DWA has little to remove and model_dwa misses. The cause
+   is that of the open integ1_step and integ1_loss rows: the ring amplifier's settling at ff and
+   at -40 C, and the unit bottom-plate tracks under the Ci1 straps. It is not mended.
+
 Controller
 ----------
 

@@ -72,12 +72,13 @@ so.
      - Costs margin
      - The model takes the quantizer's offset and thresholds from a SAR run, and both loops start
        from the same reset state.
-     - The agree bench at the three inputs. It is not built yet and stands in signoff/pending.
+     - The agree bench (``benches/agree.py``) at the three inputs at tt, which also prints the
+       triangular-window difference.
    * - R8
      - The 86 dB stretch row is out of reach with the planned capacitors (about 83 dB at 27 C).
      - Cosmetic
      - None now. The row prints as unmet with its best figure.
-     - The model bench's sndr_db at every corner. It is not built yet.
+     - The model bench's sndr_db at every corner and sample (stretch row model_sndr_86).
    * - R9
      - integ1_step took each step from the end of the previous phase 3, so each entry mixed two
        cycles' summing-node errors (1.86 mV read at ss_cold, -40 C, where the settled state
@@ -103,8 +104,9 @@ so.
      - Blocks the specification
      - integ1_step prints that part of the loss, extrapolated to a zero step from the 10 and
        25 mV steps of each sign, and the project's own row holds it to 75 uV.
-     - Row integ1_loss at both temperature ends of every corner. The model's use of the worse
-       temperature end is not built yet and stands in signoff/pending.
+     - Row integ1_loss at both temperature ends of every corner, and the project's own row
+       model_sndr_ends, which runs the model on block figures taken at -40 and at 85 C at every
+       corner.
    * - R12
      - The extracted integ1 is flat and renumbered, so benches that found devices by instance or
        subcircuit name found nothing there.
@@ -125,7 +127,10 @@ so.
      - CI would take 80 to 95 minutes on 8 cores once the model, agreement and faults are added.
      - Costs margin
      - sar_levels leaves its step to the truncation-error control at trtol = 1 (same codes at
-       every threshold), and the configurations run side by side.
+       every threshold), and the configurations run side by side. The model bench takes its
+       thresholds from an AC run on the SAR's units and the offset from a 7-step bisection at the
+       MSB threshold, and its integ1 step deck runs 15 cycles, so a run takes under 3 minutes of
+       one core. The model fault aims at a one-run row at tt.
      - The CI wall time and every bench's run time in the README.
    * - R15
      - x1 and x2 sat 22 and 60 mV below VCM in the loop at tt, and nothing bounded it.
@@ -158,8 +163,8 @@ so.
      - Blocks the specification
      - integ1_step also prints the residue at steps of both signs from 10 to 215 mV, and the
        model will take that table.
-     - integ1_step at every corner and temperature end. The model's use of the table is not
-       built yet and stands in signoff/pending.
+     - integ1_step at every corner and temperature end, and the model bench, whose loss of one
+       cycle comes from 25 and 100 mV steps of each sign on the extracted block.
    * - S2
      - A SAR that never decides its last bit gives only odd codes and still passes the loop
        rows, because the 64-code mean errs by at most 0.0083 FS.

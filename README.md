@@ -224,7 +224,14 @@ in `signoff/`, then the list of open items):
 
     make test
 
-Both commands install the Python packages they need (`requirements.txt`) and build the
+Make the datasheet's plots from their own simulations (about an hour of two cores, most of it
+the three extracted step runs; `make plots PLOTS=spectrum` makes one), and write its rows tables
+from the reports of a whole sign-off run:
+
+    make plots
+    python3 doc/rows.py
+
+These commands install the Python packages they need (`requirements.txt`) and build the
 co-simulation image first. You can run one bench at one corner with
 `make sim BENCH=integ1_step CORNER=ss_cold`.
 
@@ -234,12 +241,15 @@ co-simulation image first. You can run one bench at one corner with
 |---|---|
 | `cells/` | One block a file as a SPICE subcircuit: `ringamp`, `integ1`, `integ2`, `sar`, `clkgen`, and the analog top `hoopring_core` |
 | `layout/` | `integ1.tcl`, the Magic script that draws the first integrator, and `png.py`, which plots it |
-| `rtl/` | The controller (`hoopring_ctrl.sv`), its co-simulation wrapper and its ngspice subcircuit |
-| `benches/` | ngspice decks and the Python measurement scripts that sign-off runs |
+| `rtl/` | The controller (`hoopring_ctrl.sv`), its self-checking testbench, its co-simulation wrapper and its ngspice subcircuit with the kit's port buffers |
+| `model/` | The real-number model of the loop (`hoopring_model.sv`), run in Icarus around the controller's RTL |
+| `flow/` | The controller's stock OpenROAD flow on sky130_fd_sc_hd: settings, constraints and the script that prints its slack |
+| `benches/` | ngspice decks and the Python measurement scripts that sign-off runs, the model and agree benches among them |
 | `signoff/` | `hoopring.toml` (the modulator), `integ1.toml` (the drawn first integrator), their locked limits, and `pending`, the list of open items |
 | `tests/` | Unit tests of the measurement code, with their input cases in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The design review, the design notes, the layout plot |
+| `doc/` | The datasheet and its plots, the scripts that make them, the design review and the design notes |
 
-The design review (`doc/design_review.rst`) lists every finding against the plan with the test
-or run that covers it, and the design notes (`doc/design_notes.rst`) keep each design failure
-met while building, with its cause and fix. The datasheet is not written yet.
+The datasheet (`doc/datasheet.md`) is the user guide. The design review
+(`doc/design_review.rst`) lists every finding against the plan with the test or run that covers
+it, and the design notes (`doc/design_notes.rst`) keep each design failure met while building,
+with its cause and fix.
