@@ -196,10 +196,20 @@ def spec_rows(name, rows, report, folder, pending):
             stretch_note = [note for note in notes if note.startswith(f"stretch row {row['name']},")]
             if not (row.get("stretch") and stretch_note):
                 raise RowsError(f"row {row['name']} is not in the report of {name}")
-            entry["status"] = "stretch, not measured"
-            entry["view"] += " (planned)" if bench in PLANNED_VIEWS else ""
-            entry["reason"] = entry["reason"] or ("a stretch row gates nothing; signoff notes: "
-                                                  + stretch_note[0].split(": ", 1)[-1])
+            verdict, _, text = stretch_note[0].partition(": ")
+            match = ITEM.match(text)
+            if match:
+                entry["figure"] = figure_text(match["value"]) + (f" {match['unit']}" if match["unit"] else "")
+                entry["where"] = where_text(match["where"])
+                if match["count"]:
+                    entry["range"] = (f"{figure_text(match['low'])} to {figure_text(match['high'])} "
+                                      f"({match['count']} values"
+                                      + (f", {match['outside']} outside" if match["outside"] else "") + ")")
+                entry["status"] = "stretch, missed" if " missed" in verdict else "stretch, met"
+            else:
+                entry["status"] = "stretch, not measured"
+                entry["view"] += " (planned)" if bench in PLANNED_VIEWS else ""
+            entry["reason"] = entry["reason"] or ("a stretch row gates nothing; signoff notes: " + text)
             entries.append(entry)
             continue
 

@@ -30,10 +30,14 @@ V = U + (1 - z^-1)^2 Q.
 ## Results
 
 The figures below come from the `signoff run` of `make test` in a run of `.ci/run` on a clean
-clone with an empty HOME (commit 7a695ec), at the worst corner and temperature of the row. Every bench of the modulator's configuration simulates the extracted
-netlist of the drawn first integrator (capacitance only) with the schematics of the other
-blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
-(ff, 1.98 V, 85 C, low R and C); rows with temperature points run -40, 27 and 85 C at each corner.
+clone with an empty HOME (commit 3b6ef47), at the worst corner and temperature of the row.
+Every transistor bench of the modulator's configuration simulates the extracted netlist of the
+drawn first integrator (capacitance only) with the schematics of the other blocks, and the
+controller drives the core through the kit's sky130_fd_sc_hd__buf_4 at transistor level. The
+model rows come from the real-number model on block figures that its bench simulates at that
+corner and sample. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C); rows with temperature points run -40, 27 and 85 C
+at each corner.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -43,13 +47,20 @@ blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and
 | integ1_step | at most 1.0 mV | 11.99 mV | ff_hot, 85 C (5.10 and 7.73 mV at -40 and 27 C, 1.55 mV at tt, 85 C) | extracted | missed |
 | integ1_step (drawn block alone, `signoff/integ1.toml`) | at most 1.0 mV | 12.00 mV | ff_hot (0.69 mV at tt, 0.25 mV at ss_cold) | extracted | missed |
 | integ1_pm | at least 45 deg | 50.9 deg | ss_cold, 85 C | extracted | met |
-| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.40 to +0.20 mV | tt | extracted | met |
+| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.52 to +0.36 mV | tt | extracted | met |
 | ktc_margin | at least 6 dB | 6.46 dB | ff_hot | extracted | met |
 | integ2_pm | at least 45 deg | 48.6 deg | ss_cold, -40 C | schematic | met |
 | startup | at most 15 us | 9.88 us | ss_cold, -40 C | extracted integ1 | met |
-| model_sndr, model_dwa, agreement | | | | | not built (the model) |
-| model_sndr_86, model_sfdr_90 (stretch) | | | | | not built (the model) |
-| ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | | | | not built (the controller's bench and flow) |
+| model_sndr | at least 78 dB (3 samples) | 64.0 dB | ff_hot, sample 1 (68.2 to 74.8 at ss_cold, 77.4 to 79.4 at tt) | model | missed |
+| model_dwa | at least 6 dB (3 samples) | -1.0 dB | tt, sample 3 (7.2 and 2.3 at tt, 0.2 to 3.8 at ss_cold, -0.3 to 0.6 at ff_hot) | model | missed |
+| model_sndr_86 (stretch) | at least 86 dB | 64.0 dB | ff_hot (best 79.4 at tt) | model | unmet, gates nothing |
+| model_sfdr_90 (stretch) | at least 90 dB | 68.9 dB | ff_hot (best 86.6 at tt) | model | unmet, gates nothing |
+| agreement | at most 0.005 FS | 0.0021 FS | tt, vin_fs -0.4 (0 at 0 and +0.4; triangular-window difference at most 0.0015) | model against extracted integ1 | met |
+| ctrl_bench | 0 failures | 0 | RTL in Icarus | RTL | met |
+| ctrl_reset | 0 unknown outputs | 0 | RTL in Icarus | RTL | met |
+| ctrl_setup_slow, ctrl_hold_slow | at least 0 ns | 0.505 ns, 0.591 ns | ss, 1.60 V, -40 C, 5 % derate | routed | met |
+| ctrl_setup_fast, ctrl_hold_fast | at least 0 ns | 1.356 ns, 0.107 ns | ff, 1.95 V, -40 C, 5 % derate | routed | met |
+| ctrl_route | 0 violations | 0 | detailed router | routed | met |
 
 The project's own rows guard cases that the locked rows could miss:
 
@@ -57,30 +68,39 @@ The project's own rows guard cases that the locked rows could miss:
 |---|---|---|---|---|---|
 | loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | extracted integ1 | met |
 | loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | extracted integ1 | met |
-| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -61.4 mV | ff_hot (-33.0 at tt, -16.7 at ss_cold) | extracted integ1 | met |
-| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -197.0 mV | ff_hot (-100.7 at tt, -46.8 at ss_cold) | extracted integ1 | missed |
+| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -61.6 mV | ff_hot (-33.0 at tt, -16.6 at ss_cold) | extracted integ1 | met |
+| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -197.3 mV | ff_hot (-100.8 at tt, -46.5 at ss_cold) | extracted integ1 | missed |
 | integ1_loss (step-independent loss of one cycle) | at most 75 uV | 255 uV | ff_hot, -40 C (104 to 156 uV at tt, 59 to 154 uV at ss_cold) | extracted | missed |
 | integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 43.4 deg | ss_cold, 85 C | extracted | missed |
-| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | 0.449 mV where measured | ff_hot, 85 C; no figure at ss_cold, -40 and 27 C (the driver's 150 mV step arrives as 129.5 and 132.9 mV, which the bench refuses) | schematic, driven by the extracted integ1 | missed |
+| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | no figure at ss_cold, -40 and 27 C | 0.449 mV at ff_hot, 85 C where measured (the driver's 150 mV step arrives short at ss_cold, and the bench refuses it) | schematic, driven by the extracted integ1 | missed |
 | integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 64.9 deg | ss_cold, 85 C | schematic | met |
 | sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | schematic | met |
-| sar_done (slowest search from the rise of phase 2) | at most 30 ns | 16.6 ns | ss_cold, -40 C | schematic | met |
+| sar_done (slowest search from the rise of phase 2) | at most 25 ns | 16.6 ns | ss_cold, -40 C | schematic | met |
 | clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | 1.30 ns (gap_23) | ff_hot, -40 C | extracted integ1 | met |
 | clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | 0.72 ns | ff_hot, -40 C | extracted integ1 | met |
+| model_sndr_ends (model on block figures at each temperature end, no mismatch) | at least 78 dB | 62.9 dB | ff_hot, -40 C (65.1 at 85 C; 73.4 and 73.5 at ss_cold; 76.1 and 82.6 at tt) | model | missed |
+| model_sndr_nominal (model at tt, no mismatch; the model fault's row) | at least 78 dB | 82.0 dB | tt | model | met |
 
-Every row that is missed or not built stands in `signoff/pending` with its reason, so the
-verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`. The drawn first integrator misses three rows
-that its schematic met. Its step falls short at ff_hot, its step-independent loss is too
-large, and its common-mode margin in the non-overlap gap is 1.6 degrees short at ss_cold, 85 C.
-As the second integrator's driver it also leaves integ2_settling without a figure at ss_cold.
-The design notes give the causes found and every attempt. The power at tt is drawn from VDDA
-and the three reference pins. Beside it, 0.40 draws 0.40 uW in the loop run, which is only
-clkgen's input receivers, because the co-simulated controller draws no current.
+Every row that is missed stands in `signoff/pending` with its reason, so the verdict is
+`SIGNOFF OPEN`, not `SIGNOFF PASS`. The first integrator's loss of one cycle sets most of what
+misses. Its part that follows the sign of the step enters x1 unshaped, so the model reads 82 dB
+at tt, 27 C without mismatch but 64 dB at ff_hot, and the harmonics that this loss makes lie
+above those of the unit mismatch, so DWA has little to remove. The same cause holds integ1_step
+and integ1_loss open, and the design notes give every attempt. The transistor loop converts at
+every corner, and the model agrees with it within 0.0021 FS at the three DC inputs of the
+agreement row. The power at tt is drawn from VDDA and the three reference pins. Beside it,
+VDDD draws 7.3 uW in the loop run at tt, which is the phase generator's input receivers and the
+controller's port buffers, because the controller's logic is co-simulated and draws no current.
 
 Each integrator step is measured from the settled state at the end of its own phase 2. The
 step benches also print the loss of one cycle against step size and sign (10 to 215 mV for the
-first integrator, 10 to 150 mV for the second), each entry the last of three equal steps, for the
-model that is not built yet.
+first integrator, 10 to 150 mV for the second), each entry the last of three equal steps. The
+model bench takes its own shorter table (25 and 100 mV of each sign on the extracted block).
+
+The planted faults are each caught by their row in the same run: autozero_cap_small by
+ktc_margin, integ2_sampling_cap_small (Cs2 drawn a tenth of its size) by model_sndr_nominal,
+dwa_wrap_off_by_one (the DWA rotation's wrap one place short) by ctrl_bench, and
+unit_plate_on_neighbour by integ1's LVS.
 
 Two decks that are no rows give figures of the design review. `signoff run` does not run them,
 because no row uses them. The switch figures are from `signoff sim` at ss_cold on the schematic
@@ -92,32 +112,37 @@ landing with the same SAR:
 | switch_ron | Cs1 top-plate switch, worst over 0.5 to 1.3 V | 489 ohm | at most 500 ohm |
 | switch_ron | unit bottom-plate switch, worst over 0.5 to 1.3 V | 2.76 kohm | at most 3 kohm |
 | sar_zero | code for a zero input on all three inputs | 7 | a neighbour of mid-scale |
-| sar_zero | search time from the rise of phase 2 | 19.5 ns | at most 30 ns |
+| sar_zero | search time from the rise of phase 2 | 19.5 ns | at most 25 ns |
 
 ## Run time
 
-On this machine (8 cores), the whole of `.ci/run` took 68.3 minutes (4096 s) on a clean clone
-with an empty HOME. The modulator's `signoff run` set it, and the first integrator's
-configuration ran beside it (15 minutes for its three extracted step runs). The loop runs are
-the floor. Wall minutes of each run, beside the others:
+On this machine (8 cores), the whole of `.ci/run` took 104.4 minutes (6266 s) on a clean
+clone with an empty HOME. The modulator's `signoff run` set it, and the first integrator's
+configuration ran beside it (14 minutes for its three extracted step runs). Three loop runs and
+three agree runs, each holding the same 96-cycle transistor loop, are the floor. Wall minutes of
+each run, beside the others:
 
 | Bench | Runs | Minutes a run | Plan |
 |---|---|---|---|
-| loop (extracted integ1) | 3 | 47 to 52 (time-out 90) | at most 30 |
-| integ1_step (extracted) | 9 | 14 to 18 | at most 2 |
-| integ1_step (`signoff/integ1.toml`) | 3 | 15 for the three | 15 for the whole configuration |
-| integ2_step (its driver extracted) | 9 | 13 to 15 | at most 2 |
-| sar_levels | 9 | 3.4 to 4.4 | at most 4 |
-| startup | 9 | 3.2 to 3.7 | 1.8 |
-| integ1_loop, integ2_loop | 9 each | 1.0 to 1.5, 0.2 to 0.6 | at most 2 |
-| clkgen | 9 | up to 1.9 | at most 1 |
-| DRC, LVS and extraction of integ1 | | 0.3, 0.1, 0.1 | |
+| loop (extracted integ1, port buffers) | 3 | 54 to 59 (time-out 90) | at most 30 |
+| agree (model block runs, then the loop) | 3 | 57 to 58 (time-out 90) | at most 32 |
+| model (block runs, then 3 model runs of 65,536 samples) | 16 | 2.5 to 3.5 wall, 151 to 204 s of one core | at most 3 |
+| integ1_step (extracted) | 9 | 12 to 17 | at most 2 |
+| integ1_step (`signoff/integ1.toml`) | 3 | 14 for the three | 15 for the whole configuration |
+| integ2_step (its driver extracted) | 9 | 12 to 14 | at most 2 |
+| sar_levels | 9 | 2.6 to 4.1 | at most 4 |
+| startup | 9 | 3.3 to 4.2 | 1.8 |
+| integ1_loop, integ2_loop | 9 each | 0.7 to 1.4, 0.2 to 0.6 | at most 2 |
+| clkgen | 9 | up to 2.4 | at most 1 |
+| ctrl_flow (stock flow on 2 cores, two timing runs) | 1 | 8.5 | 6 with ctrl_tb |
+| ctrl_tb, integ1_offset, ktc | 1, 30, 3 | under 0.1, 0.5 to 0.6, under 0.1 | |
+| DRC, LVS and extraction of integ1 | | 0.5, 0.1, 0.1 | |
 
-These are wall times with up to 16 simulations on 8 cores, so they read about twice the time of
-one core alone. With the extracted first integrator the loop and step runs take about half as
-long again as on the schematic. The step decks and the loop still miss the plan's figures
-(signoff/pending, loop-time). On a 2-core machine the same CI would take well over the
-120-minute limit of a run; that is an estimate, not a run.
+These are wall times with up to 16 simulations on 8 cores. The loop and the agree bench are
+over their plan by about twice, the step decks by six to eight times, and the model's runs at tt
+take up to 204 s of one core beside the others, against 3 minutes (signoff/pending, loop-time).
+On a 2-core machine the same CI would take well over the 120-minute limit of a run; that is an
+estimate, not a run.
 
 ## Layout
 
@@ -159,7 +184,7 @@ temperature and passives that the specification's ranges allow (`signoff sim` wi
 corners added to a scratch copy of the modulator's configuration, so with the extracted first
 integrator). integ1_step ran on the layout before its dead-zone resistors moved 1.9 um clear of
 a tap for DRC, and the loop-gain and integ2_step runs before the clock generator's delays grew,
-which they do not use. startup and clkgen ran on this commit. sar_zero is from an earlier landing
+which they do not use. startup and clkgen ran on commit 7a695ec, before the controller drove the core through port buffers. sar_zero is from an earlier landing
 with the same SAR.
 
 | Crossing | Process | Supply | Temp | R and C |
@@ -202,7 +227,8 @@ the schematic before this landing read 41.4.
 ## Running it
 
 You need the tools of this machine's image: ngspice 45 with its XSPICE code models and the
-Icarus shim (`ivlng.so`), Icarus Verilog, Magic, netgen and KLayout, Python 3 with pip, the
+Icarus shim (`ivlng.so`), Icarus Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with
+the stock OpenROAD flow under `$FLOW_HOME` (the controller's flow), Python 3 with pip, the
 SKY130 PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off: it runs every bench at its corners and holds
 each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -211,8 +237,8 @@ Run the whole modulator on transistors at the typical corner (the controller is 
 
     make loop
 
-A run takes about 25 minutes of one core, and the controller reports every eighth sample as it
-goes (`hoopring_ctrl: sample 8 at 1305 ns`).
+A run takes about 50 minutes of one core with the extracted first integrator, and the
+controller reports every eighth sample as it goes (`hoopring_ctrl: sample 8 at 1305 ns`).
 
 Draw the first integrator (Magic, about 3 s) and plot it:
 
