@@ -172,6 +172,18 @@ def view(folder, bench, cell):
     return "extracted " + ", ".join(extracted)
 
 
+def fill_figure(entry, match):
+    """Worst figure, its corner and the spread of a row from sign-off's text."""
+    entry["figure"] = figure_text(match["value"]) + (f" {match['unit']}" if match["unit"] else "")
+    entry["where"] = where_text(match["where"])
+    if match["count"]:
+        entry["range"] = (f"{figure_text(match['low'])} to {figure_text(match['high'])} "
+                          f"({match['count']} values"
+                          + (f", {match['outside']} outside" if match["outside"] else "") + ")")
+    else:
+        entry["range"] = "1 value"
+
+
 def spec_rows(name, rows, report, folder, pending):
     spec = report["checks"].get("spec")
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
@@ -199,12 +211,7 @@ def spec_rows(name, rows, report, folder, pending):
             verdict, _, text = stretch_note[0].partition(": ")
             match = ITEM.match(text)
             if match:
-                entry["figure"] = figure_text(match["value"]) + (f" {match['unit']}" if match["unit"] else "")
-                entry["where"] = where_text(match["where"])
-                if match["count"]:
-                    entry["range"] = (f"{figure_text(match['low'])} to {figure_text(match['high'])} "
-                                      f"({match['count']} values"
-                                      + (f", {match['outside']} outside" if match["outside"] else "") + ")")
+                fill_figure(entry, match)
                 entry["status"] = "stretch, missed" if " missed" in verdict else "stretch, met"
             else:
                 entry["status"] = "stretch, not measured"
@@ -215,14 +222,7 @@ def spec_rows(name, rows, report, folder, pending):
 
         match = ITEM.match(item["text"])
         if match:
-            entry["figure"] = figure_text(match["value"]) + (f" {match['unit']}" if match["unit"] else "")
-            entry["where"] = where_text(match["where"])
-            if match["count"]:
-                entry["range"] = (f"{figure_text(match['low'])} to {figure_text(match['high'])} "
-                                  f"({match['count']} values"
-                                  + (f", {match['outside']} outside" if match["outside"] else "") + ")")
-            else:
-                entry["range"] = "1 value"
+            fill_figure(entry, match)
         if item["status"] == "pass":
             if not match:
                 raise RowsError(f"cannot read the figure of row {row['name']}: {item['text'][:80]}")
