@@ -21,7 +21,7 @@ module hoopring_model;
     real e1_rms;
 
     // Run settings
-    string parameter_path, codes_path;
+    string parameter_path, codes_path, replay_path, states_path;
     int samples, sine_bin, seed;
     real dbfs, vin_fs;
     bit sine, dwa_on, noise_on;
@@ -39,6 +39,7 @@ module hoopring_model;
     logic [14:0] sel;
     logic [3:0] dout;
     integer codes_file;
+    integer replay_file, states_file;
 
     hoopring_ctrl ctrl (
         .clk    (clk),
@@ -286,7 +287,34 @@ module hoopring_model;
         codes_file = $fopen(codes_path, "w");
         if (codes_file == 0)
             fail($sformatf("cannot write %s", codes_path));
+
+        // Take the quantizer's codes from a file, for a replay of another loop's codes
+        replay_file = 0;
+        if ($value$plusargs("replay=%s", replay_path)) begin
+            replay_file = $fopen(replay_path, "r");
+            if (replay_file == 0)
+                fail($sformatf("cannot open the replay file %s", replay_path));
+        end
+
+        // Write u, v, x1 and x2 of every cycle
+        states_file = 0;
+        if ($value$plusargs("states=%s", states_path)) begin
+            states_file = $fopen(states_path, "w");
+            if (states_file == 0)
+                fail($sformatf("cannot write %s", states_path));
+        end
     end
+
+    // Next code of the replay file
+    task automatic replayed(output int value);
+        int fields;
+        fields = $fscanf(replay_file, "%d", value);
+        if (fields != 1)
+            fail($sformatf("%s ends or holds a line that is not a code at sample %0d",
+                           replay_path, n));
+        if (value < 0 || value > UNITS)
+            fail($sformatf("%s holds code %0d, outside 0..15", replay_path, value));
+    endtask
 
     // Clock and reset
     initial begin
@@ -320,7 +348,10 @@ module hoopring_model;
     always @(posedge p2) begin
         if (sampled && rst_n) begin
             y = (u_sampled + 2.0 * x1_sampled + x2_sampled) / 4.0;
-            code = quantize(y);
+            if (replay_file != 0)
+                replayed(code);
+            else
+                code = quantize(y);
             sar_d = code[3:0];
             $fdisplay(codes_file, "%0d", code);
         end
@@ -336,9 +367,14 @@ module hoopring_model;
             x1 = x1_sampled + g1 * (u_sampled - v + o1)
                  - loss(1, u_sampled - v) + e1;
             x2 = x2_sampled + g2 * x1_sampled - loss(2, x1_sampled);
+            if (states_file != 0)
+                $fdisplay(states_file, "%0d %0d %.9e %.9e %.9e %.9e", n, code, u_sampled, v, x1,
+                          x2);
             sampled = 0;
             n++;
             if (n == samples) begin
+                if (states_file != 0)
+                    $fclose(states_file);
                 $fclose(codes_file);
                 $finish;
             end
