@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoopring.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim unit loop sim signoff pending test clean layout png plots
+.PHONY: all deps cosim unit loop sim signoff pending test clean layout png plots loss_table
 
 all: cosim
 
@@ -28,15 +28,15 @@ build/rtl/hoopring_ctrl_cosim.vvp: rtl/hoopring_ctrl_cosim.sv rtl/hoopring_ctrl.
 unit: deps
 	$(PYTHON) -m pytest -v tests
 
-# Run the whole loop on transistors at one corner
-# The run takes about 25 minutes, so follow the samples that the controller reports in its log.
+# Run the whole loop on transistors and the model beside it at one corner
+# A run takes about an hour, so follow the samples that the controller reports in the bench's log.
 loop: deps cosim
 	@rm -rf build/loop
 	@signoff sim --out build/loop $(CONFIG) loop --corner $(CORNER) & pid=$$!; \
-	while kill -0 $$pid 2>/dev/null && ! ls build/loop/spec/loop/*/run.log >/dev/null 2>&1; do \
+	while kill -0 $$pid 2>/dev/null && ! ls build/loop/spec/loop/*/command.log >/dev/null 2>&1; do \
 	    sleep 2; \
 	done; \
-	log=$$(ls build/loop/spec/loop/*/run.log 2>/dev/null | head -n 1); \
+	log=$$(ls build/loop/spec/loop/*/command.log 2>/dev/null | head -n 1); \
 	if [ -n "$$log" ]; then \
 	    tail -n +1 -F --pid=$$pid "$$log" 2>/dev/null \
 	        | grep --line-buffered -o "hoopring_ctrl: sample [0-9]* at [0-9]* ns"; \
@@ -47,6 +47,12 @@ loop: deps cosim
 sim: deps cosim
 	@test -n "$(BENCH)" || { echo "make sim: set BENCH"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Write the integrators' loss tables for the datasheet: make loss_table CORNER=ss_cold
+# A run takes about 20 minutes of one core with the extracted first integrator.
+loss_table: deps
+	signoff sim --out build/loss_table_$(CORNER) $(CONFIG) loss_table --corner $(CORNER)
+	@cat build/loss_table_$(CORNER)/spec/loss_table/*/loss_table.md
 
 # Sign off every configuration
 # The others run beside the modulator's, whose three loop runs set the time, and their logs are

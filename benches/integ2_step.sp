@@ -44,38 +44,12 @@ vinp0 ninp 0 pwl(
 + 0.0n 0.9 140.0n 0.9 140.3n 0.901667 240.0n 0.901667
 + 240.3n 0.948333 340.0n 0.948333 340.3n 0.826667 440.0n 0.826667
 + 440.3n 0.973333 540.0n 0.973333 540.3n 0.851667 640.0n 0.851667
-+ 640.3n 0.890833 740.0n 0.890833 740.3n 0.885833 840.0n 0.885833
-+ 840.3n 0.873333 1040.0n 0.873333 1040.3n 0.916667 1140.0n 0.916667
-+ 1140.3n 0.873333 1340.0n 0.873333 1340.3n 0.904583 1440.0n 0.904583
-+ 1440.3n 0.887917 1540.0n 0.887917 1540.3n 0.873333 1740.0n 0.873333
-+ 1740.3n 0.898333 1840.0n 0.898333 1840.3n 0.873333 2040.0n 0.873333
-+ 2040.3n 0.857917 2140.0n 0.857917 2140.3n 0.954583 2240.0n 0.954583
-+ 2240.3n 0.873333 2440.0n 0.873333 2440.3n 0.876667 2540.0n 0.876667
-+ 2540.3n 0.873333 2740.0n 0.873333 2740.3n 1.010833 2840.0n 1.010833
-+ 2840.3n 0.764167 2940.0n 0.764167 2940.3n 0.873333 3140.0n 0.873333
-+ 3140.3n 0.973333 3240.0n 0.973333 3240.3n 0.873333 3440.0n 0.873333
-+ 3440.3n 0.689167 3540.0n 0.689167 3540.3n 1.135833 3640.0n 1.135833
-+ 3640.3n 0.873333 3840.0n 0.873333 3840.3n 0.776667 3940.0n 0.776667
-+ 3940.3n 0.873333 4140.0n 0.873333 4140.3n 1.060833 4240.0n 1.060833
-+ 4240.3n 0.814167)
++ 640.3n 0.898333)
 vinn0 ninn 0 pwl(
 + 0.0n 0.9 140.0n 0.9 140.3n 0.898333 240.0n 0.898333
 + 240.3n 0.851667 340.0n 0.851667 340.3n 0.973333 440.0n 0.973333
 + 440.3n 0.826667 540.0n 0.826667 540.3n 0.948333 640.0n 0.948333
-+ 640.3n 0.909167 740.0n 0.909167 740.3n 0.914167 840.0n 0.914167
-+ 840.3n 0.926667 1040.0n 0.926667 1040.3n 0.883333 1140.0n 0.883333
-+ 1140.3n 0.926667 1340.0n 0.926667 1340.3n 0.895417 1440.0n 0.895417
-+ 1440.3n 0.912083 1540.0n 0.912083 1540.3n 0.926667 1740.0n 0.926667
-+ 1740.3n 0.901667 1840.0n 0.901667 1840.3n 0.926667 2040.0n 0.926667
-+ 2040.3n 0.942083 2140.0n 0.942083 2140.3n 0.845417 2240.0n 0.845417
-+ 2240.3n 0.926667 2440.0n 0.926667 2440.3n 0.923333 2540.0n 0.923333
-+ 2540.3n 0.926667 2740.0n 0.926667 2740.3n 0.789167 2840.0n 0.789167
-+ 2840.3n 1.035833 2940.0n 1.035833 2940.3n 0.926667 3140.0n 0.926667
-+ 3140.3n 0.826667 3240.0n 0.826667 3240.3n 0.926667 3440.0n 0.926667
-+ 3440.3n 1.110833 3540.0n 1.110833 3540.3n 0.664167 3640.0n 0.664167
-+ 3640.3n 0.926667 3840.0n 0.926667 3840.3n 1.023333 3940.0n 1.023333
-+ 3940.3n 0.926667 4140.0n 0.926667 4140.3n 0.739167 4240.0n 0.739167
-+ 4240.3n 0.985833)
++ 640.3n 0.901667)
 rinp ninp vinp 100
 rinn ninn vinn 100
 
@@ -85,14 +59,7 @@ vsel7 nsel7 0 pwl(
 + 0.0n 0 240.0n 0 240.3n {vdd} 340.0n {vdd}
 + 340.3n 0 440.0n 0 440.3n {vdd} 540.0n {vdd}
 + 540.3n 0 640.0n 0 640.3n {vdd} 740.0n {vdd}
-+ 740.3n 0 1140.0n 0 1140.3n {vdd} 1240.0n {vdd}
-+ 1240.3n 0 1540.0n 0 1540.3n {vdd} 1640.0n {vdd}
-+ 1640.3n 0 2140.0n 0 2140.3n {vdd} 2240.0n {vdd}
-+ 2240.3n 0 2540.0n 0 2540.3n {vdd} 2640.0n {vdd}
-+ 2640.3n 0 2940.0n 0 2940.3n {vdd} 3040.0n {vdd}
-+ 3040.3n 0 3540.0n 0 3540.3n {vdd} 3640.0n {vdd}
-+ 3640.3n 0 3940.0n 0 3940.3n {vdd} 4040.0n {vdd}
-+ 4040.3n 0 4340.0n 0 4340.3n {vdd})
++ 740.3n 0)
 rselhi nselhi selhi 100
 rsel7 nsel7 sel7 100
 rsello 0 sello 100
@@ -221,7 +188,7 @@ cwx2n x2n 0 20f
 set num_threads=1
 save v(x1p) v(x1n) v(x2p) v(x2n) v(vsup) i(vsup)
 * maximum step 0.2n, at which the figures have converged
-tran 0.1n 4400n 0 0.2n
+tran 0.1n 700n 0 0.2n
 
 * x1 as sampled at the end of phase 1 is the ideal x2 step
 let dx1 = v(x1p) - v(x1n)
@@ -230,43 +197,6 @@ meas tran c1 find dx1 at=318.4n
 meas tran c2 find dx1 at=418.4n
 meas tran c3 find dx1 at=518.4n
 meas tran c4 find dx1 at=618.4n
-meas tran c5 find dx1 at=718.4n
-meas tran c6 find dx1 at=818.4n
-meas tran c7 find dx1 at=918.4n
-meas tran c8 find dx1 at=1018.4n
-meas tran c9 find dx1 at=1118.4n
-meas tran c10 find dx1 at=1218.4n
-meas tran c11 find dx1 at=1318.4n
-meas tran c12 find dx1 at=1418.4n
-meas tran c13 find dx1 at=1518.4n
-meas tran c14 find dx1 at=1618.4n
-meas tran c15 find dx1 at=1718.4n
-meas tran c16 find dx1 at=1818.4n
-meas tran c17 find dx1 at=1918.4n
-meas tran c18 find dx1 at=2018.4n
-meas tran c19 find dx1 at=2118.4n
-meas tran c20 find dx1 at=2218.4n
-meas tran c21 find dx1 at=2318.4n
-meas tran c22 find dx1 at=2418.4n
-meas tran c23 find dx1 at=2518.4n
-meas tran c24 find dx1 at=2618.4n
-meas tran c25 find dx1 at=2718.4n
-meas tran c26 find dx1 at=2818.4n
-meas tran c27 find dx1 at=2918.4n
-meas tran c28 find dx1 at=3018.4n
-meas tran c29 find dx1 at=3118.4n
-meas tran c30 find dx1 at=3218.4n
-meas tran c31 find dx1 at=3318.4n
-meas tran c32 find dx1 at=3418.4n
-meas tran c33 find dx1 at=3518.4n
-meas tran c34 find dx1 at=3618.4n
-meas tran c35 find dx1 at=3718.4n
-meas tran c36 find dx1 at=3818.4n
-meas tran c37 find dx1 at=3918.4n
-meas tran c38 find dx1 at=4018.4n
-meas tran c39 find dx1 at=4118.4n
-meas tran c40 find dx1 at=4218.4n
-meas tran c41 find dx1 at=4318.4n
 
 * x2 at the end of phase 2 and of phase 3 in every cycle
 let dx = v(x2p) - v(x2n)
@@ -285,117 +215,6 @@ echo "step 3 err $&c3 $&a3 $&b3"
 meas tran a4 find dx at=659.2n
 meas tran b4 find dx at=698.9n
 echo "step 4 err $&c4 $&a4 $&b4"
-meas tran a5 find dx at=759.2n
-meas tran b5 find dx at=798.9n
-echo "step 5 - $&c5 $&a5 $&b5"
-meas tran a6 find dx at=859.2n
-meas tran b6 find dx at=898.9n
-echo "step 6 - $&c6 $&a6 $&b6"
-meas tran a7 find dx at=959.2n
-meas tran b7 find dx at=998.9n
-echo "step 7 - $&c7 $&a7 $&b7"
-meas tran a8 find dx at=1059.2n
-meas tran b8 find dx at=1098.9n
-echo "step 8 - $&c8 $&a8 $&b8"
-meas tran a9 find dx at=1159.2n
-meas tran b9 find dx at=1198.9n
-echo "step 9 p010 $&c9 $&a9 $&b9"
-meas tran a10 find dx at=1259.2n
-meas tran b10 find dx at=1298.9n
-echo "step 10 - $&c10 $&a10 $&b10"
-meas tran a11 find dx at=1359.2n
-meas tran b11 find dx at=1398.9n
-echo "step 11 - $&c11 $&a11 $&b11"
-meas tran a12 find dx at=1459.2n
-meas tran b12 find dx at=1498.9n
-echo "step 12 m010 $&c12 $&a12 $&b12"
-meas tran a13 find dx at=1559.2n
-meas tran b13 find dx at=1598.9n
-echo "step 13 - $&c13 $&a13 $&b13"
-meas tran a14 find dx at=1659.2n
-meas tran b14 find dx at=1698.9n
-echo "step 14 - $&c14 $&a14 $&b14"
-meas tran a15 find dx at=1759.2n
-meas tran b15 find dx at=1798.9n
-echo "step 15 - $&c15 $&a15 $&b15"
-meas tran a16 find dx at=1859.2n
-meas tran b16 find dx at=1898.9n
-echo "step 16 m025 $&c16 $&a16 $&b16"
-meas tran a17 find dx at=1959.2n
-meas tran b17 find dx at=1998.9n
-echo "step 17 - $&c17 $&a17 $&b17"
-meas tran a18 find dx at=2059.2n
-meas tran b18 find dx at=2098.9n
-echo "step 18 - $&c18 $&a18 $&b18"
-meas tran a19 find dx at=2159.2n
-meas tran b19 find dx at=2198.9n
-echo "step 19 p025 $&c19 $&a19 $&b19"
-meas tran a20 find dx at=2259.2n
-meas tran b20 find dx at=2298.9n
-echo "step 20 - $&c20 $&a20 $&b20"
-meas tran a21 find dx at=2359.2n
-meas tran b21 find dx at=2398.9n
-echo "step 21 - $&c21 $&a21 $&b21"
-meas tran a22 find dx at=2459.2n
-meas tran b22 find dx at=2498.9n
-echo "step 22 - $&c22 $&a22 $&b22"
-meas tran a23 find dx at=2559.2n
-meas tran b23 find dx at=2598.9n
-echo "step 23 p050 $&c23 $&a23 $&b23"
-meas tran a24 find dx at=2659.2n
-meas tran b24 find dx at=2698.9n
-echo "step 24 - $&c24 $&a24 $&b24"
-meas tran a25 find dx at=2759.2n
-meas tran b25 find dx at=2798.9n
-echo "step 25 - $&c25 $&a25 $&b25"
-meas tran a26 find dx at=2859.2n
-meas tran b26 find dx at=2898.9n
-echo "step 26 m050 $&c26 $&a26 $&b26"
-meas tran a27 find dx at=2959.2n
-meas tran b27 find dx at=2998.9n
-echo "step 27 - $&c27 $&a27 $&b27"
-meas tran a28 find dx at=3059.2n
-meas tran b28 find dx at=3098.9n
-echo "step 28 - $&c28 $&a28 $&b28"
-meas tran a29 find dx at=3159.2n
-meas tran b29 find dx at=3198.9n
-echo "step 29 - $&c29 $&a29 $&b29"
-meas tran a30 find dx at=3259.2n
-meas tran b30 find dx at=3298.9n
-echo "step 30 m100 $&c30 $&a30 $&b30"
-meas tran a31 find dx at=3359.2n
-meas tran b31 find dx at=3398.9n
-echo "step 31 - $&c31 $&a31 $&b31"
-meas tran a32 find dx at=3459.2n
-meas tran b32 find dx at=3498.9n
-echo "step 32 - $&c32 $&a32 $&b32"
-meas tran a33 find dx at=3559.2n
-meas tran b33 find dx at=3598.9n
-echo "step 33 p100 $&c33 $&a33 $&b33"
-meas tran a34 find dx at=3659.2n
-meas tran b34 find dx at=3698.9n
-echo "step 34 - $&c34 $&a34 $&b34"
-meas tran a35 find dx at=3759.2n
-meas tran b35 find dx at=3798.9n
-echo "step 35 - $&c35 $&a35 $&b35"
-meas tran a36 find dx at=3859.2n
-meas tran b36 find dx at=3898.9n
-echo "step 36 - $&c36 $&a36 $&b36"
-meas tran a37 find dx at=3959.2n
-meas tran b37 find dx at=3998.9n
-echo "step 37 p150 $&c37 $&a37 $&b37"
-meas tran a38 find dx at=4059.2n
-meas tran b38 find dx at=4098.9n
-echo "step 38 - $&c38 $&a38 $&b38"
-meas tran a39 find dx at=4159.2n
-meas tran b39 find dx at=4198.9n
-echo "step 39 - $&c39 $&a39 $&b39"
-meas tran a40 find dx at=4259.2n
-meas tran b40 find dx at=4298.9n
-echo "step 40 m150 $&c40 $&a40 $&b40"
-meas tran a41 find dx at=4359.2n
-meas tran b41 find dx at=4398.9n
-echo "step 41 - $&c41 $&a41 $&b41"
 
 * integ2 power over two whole periods
 let psup = -v(vsup) * i(vsup)

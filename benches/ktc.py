@@ -8,9 +8,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from netlist import (NetlistError, command_environment, devices, flatten, gate_nets, is_mos,
-                     mims, parameter_map, read_subcircuits, spice_number, summing_nodes,
-                     top_plates)
+import die  # noqa: E402
+from netlist import (NetlistError, command_environment, devices, flatten,  # noqa: E402
+                     gate_nets, is_mos, mims, parameter_map, read_subcircuits, spice_number,
+                     summing_nodes, top_plates)
 
 BOLTZMANN = 1.380649e-23
 KELVIN_85C = 358.15
@@ -37,8 +38,9 @@ def below_db(noise):
     return 10 * math.log10(ALLOWED_V2 / noise)
 
 
-def sizes_between(block, plate, far=None):
-    """(model, w, l) of every MIM with one plate on plate, and the other on far if far is given."""
+def sizes_between(block, plate, far=None, named=False):
+    """(model, w, l) of every MIM with one plate on plate, and the other on far if far is
+    given; with named, (name, model, w, l)."""
     sizes = []
     for name, first, second, model, parameters in mims(block):
         if plate not in (first, second):
@@ -51,7 +53,8 @@ def sizes_between(block, plate, far=None):
             raise KtcError(f"{name} has no w and l")
         if any(key in values for key in ("m", "mult")):
             raise KtcError(f"{name} has a multiplier, which this bench does not read")
-        sizes.append((model.lower(), spice_number(values["w"]), spice_number(values["l"])))
+        size = (model.lower(), spice_number(values["w"]), spice_number(values["l"]))
+        sizes.append((name.lower(), *size) if named else size)
     return sizes
 
 
@@ -76,18 +79,19 @@ def gate_devices(block, node):
             if is_mos(nodes, model) and nodes[1] == node]
 
 
-def deck(header, sizes, gate_lines, vdd):
-    """Measure each MIM size and the diode-connected first stage's gate node."""
+def deck(header, capacitors, gate_lines, vdd):
+    """Measure a copy of each p-side Cs1 and Cc capacitor, named x and its name in the
+    block, and the diode-connected first stage's gate node."""
     lines = ["* kT/C capacitances", f".include {header}"]
-    for index, (model, width, length) in enumerate(sizes):
+    for index, (name, model, width, length) in enumerate(capacitors):
         lines.append(f"vm{index} m{index} 0 dc 0 ac 1")
-        lines.append(f"xm{index} m{index} 0 {model} w={width} l={length}")
+        lines.append(f"x{name} m{index} 0 {model} w={width} l={length}")
     lines.append("vsupply vdd 0 {}".format(vdd))
     lines.append("vgate g 0 dc {} ac 1".format(vdd / 2))
     lines.extend(gate_lines)
     lines += [".control", "set num_threads=1", "op",
               f"ac lin 1 {PROBE_HZ} {PROBE_HZ}"]
-    for index in range(len(sizes)):
+    for index in range(len(capacitors)):
         lines.append(f"let c{index} = -imag(i(vm{index}))/(2*pi*{PROBE_HZ})")
         lines.append(f'echo "mim{index} = $&c{index}"')
     lines += [f"let cg = -imag(i(vgate))/(2*pi*{PROBE_HZ})", 'echo "gate = $&cg"',
@@ -113,7 +117,9 @@ def diode_connected(stage):
     return lines
 
 
-def run(header, netlist_path, folder, vdd):
+def run(header, netlist_path, folder, vdd, same_die=False):
+    """Cs1, Cc and the gate capacitance of the p side. With same_die, the copies take the
+    draws of the sample's die, which the model bench has drawn in folder."""
     block = flatten(read_subcircuits(netlist_path, ("integ1",)), "integ1")
 
     # Find the sampling, auto-zero and gate capacitances
@@ -123,26 +129,39 @@ def run(header, netlist_path, folder, vdd):
           f"{len(stage)} devices on {gate_node}", file=sys.stderr)
 
     # Simulate them at the corner
-    sizes = sorted(set(sampling[0] + autozero[0]))
+    summing = summing_nodes(block, OUTPUTS)
+    plate = top_plates(block, summing)[0]
+    named = {"cs1": sizes_between(block, plate, named=True),
+             "cc": sizes_between(block, summing[0], gate_node, named=True)}
+    capacitors = named["cs1"] + named["cc"]
+    text = deck(header, capacitors, diode_connected(stage), vdd)
+    if same_die:
+        copied = {name for name, *_ in capacitors} | {name for name, *_ in stage}
+        try:
+            text = die.on_die(folder, text, {"integ1": "x"}, devices=copied, flat=True)
+        except die.DieError as error:
+            raise KtcError(str(error)) from error
     path = os.path.join(folder, "ktc.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, sizes, diode_connected(stage), vdd))
+        handle.write(text)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "ktc.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise KtcError(f"ngspice exited with {result.returncode}, see ktc.log")
+    if re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE):
+        raise KtcError("ngspice reported an error, see ktc.log")
     values = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     try:
-        farads = {size: float(values[f"mim{index}"]) for index, size in enumerate(sizes)}
+        farads = [float(values[f"mim{index}"]) for index in range(len(capacitors))]
         gate = float(values["gate"])
     except (KeyError, ValueError) as error:
         raise KtcError("ngspice did not print every capacitance, see ktc.log") from error
-    if min(farads.values()) <= 0 or gate <= 0:
+    if min(farads) <= 0 or gate <= 0:
         raise KtcError("a capacitance is not positive")
 
-    cs1 = sum(farads[size] for size in sampling[0])
-    cc = sum(farads[size] for size in autozero[0])
+    cs1 = sum(farads[:len(named["cs1"])])
+    cc = sum(farads[len(named["cs1"]):])
     return cs1, cc, gate
 
 

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import die  # noqa: E402
 import integ_loop  # noqa: E402
 import ktc  # noqa: E402
 import step_stimulus as steps  # noqa: E402
@@ -185,6 +186,113 @@ def model_codes(parameter_file, vin_fs, samples, noise=False, seed=SEED, folder=
                      noise=noise, seed=seed)
 
 
+def model_run_states(image, parameter_file, folder, samples, vin_fs, dwa=True, replay=None,
+                     label="states"):
+    """Codes and per-cycle states of a noiseless run at a DC input. With replay, a list of
+    codes, the quantizer is bypassed and those codes are used instead."""
+    codes_file = os.path.join(folder, f"{label}_codes.txt")
+    states_file = os.path.join(folder, f"{label}_states.txt")
+    arguments = ["vvp", "-n", image, f"+params={parameter_file}", f"+codes={codes_file}",
+                 f"+samples={samples}", f"+seed={SEED}", f"+vin_fs={vin_fs:.9g}",
+                 f"+dwa={int(dwa)}", "+noise=0", f"+states={states_file}"]
+    if replay is not None:
+        replay_file = os.path.join(folder, f"{label}_replay.txt")
+        with open(replay_file, "w") as handle:
+            handle.write("".join(f"{int(code)}\n" for code in replay))
+        arguments.append(f"+replay={replay_file}")
+    for path in (codes_file, states_file):
+        if os.path.exists(path):
+            os.remove(path)
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    if result.returncode != 0 or "error:" in result.stdout:
+        message = [line for line in result.stdout.splitlines() if "error" in line]
+        raise ModelError("the model stopped: " + (message[0] if message else
+                                                  result.stderr.strip() or "no message"))
+    return read_codes(codes_file, samples), read_states(states_file, samples)
+
+
+STATE_FIELDS = ("n", "code", "u", "v", "x1", "x2")
+
+
+def replay_states(parameter_file, vin_fs, codes, folder, name="replay"):
+    """The model's states, one dict a cycle, when its quantizer gives `codes` from reset at
+    a DC input vin_fs, DWA on and noise off."""
+    image = compile_model(folder)
+    replay_file = os.path.join(folder, f"{name}_codes.txt")
+    with open(replay_file, "w") as handle:
+        handle.write("".join(f"{int(code)}\n" for code in codes))
+    codes_file = os.path.join(folder, f"{name}_out.txt")
+    states_file = os.path.join(folder, f"{name}_states.txt")
+    for path in (codes_file, states_file):
+        if os.path.exists(path):
+            os.remove(path)
+    arguments = ["vvp", "-n", image, f"+params={parameter_file}", f"+codes={codes_file}",
+                 f"+samples={len(codes)}", f"+seed={SEED}", f"+vin_fs={vin_fs:.9g}", "+dwa=1",
+                 "+noise=0", f"+replay={replay_file}", f"+states={states_file}"]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    if result.returncode != 0 or "error:" in result.stdout:
+        message = [line for line in result.stdout.splitlines() if "error" in line]
+        raise ModelError("the model stopped: " + (message[0] if message else
+                                                  result.stderr.strip() or "no message"))
+    states = read_states(states_file, len(codes))
+    replayed = [state["code"] for state in states]
+    if replayed != [int(code) for code in codes]:
+        raise ModelError(f"{states_file} does not hold the replayed codes")
+    return states
+
+
+def read_states(path, count):
+    """One dict of STATE_FIELDS a cycle from a +states file, cycles 0 .. count - 1."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from error
+    if len(lines) != count:
+        raise ModelError(f"{path} holds {len(lines)} cycles, {count} expected")
+    states = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != len(STATE_FIELDS):
+            raise ModelError(f"{path}:{number}: expected '{' '.join(STATE_FIELDS)}', read "
+                             f"'{line[:60]}'")
+        try:
+            state = {"n": int(fields[0]), "code": int(fields[1])}
+            state.update({key: float(value) for key, value in zip(STATE_FIELDS[2:], fields[2:])})
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: not a number in '{line[:60]}'") from error
+        if state["n"] != number - 1:
+            raise ModelError(f"{path}:{number}: cycle {state['n']} where {number - 1} was due")
+        if not all(math.isfinite(state[key]) for key in STATE_FIELDS[2:]):
+            raise ModelError(f"{path}:{number}: a value is not finite")
+        states.append(state)
+    return states
+
+
+def loss_at(values, block, step):
+    """The model's per-cycle loss of one integrator at a step, in FS: a line through each
+    sign's two table entries, the mean of both at zero."""
+    points = [(values[f"loss{block}_step{k}"], values[f"loss{block}_{k}"])
+              for k in range(LOSS_POINTS)]
+    slope_m = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+    slope_p = (points[3][1] - points[2][1]) / (points[3][0] - points[2][0])
+    zero_m = points[1][1] - slope_m * points[1][0]
+    zero_p = points[2][1] - slope_p * points[2][0]
+    if step > 0:
+        return zero_p + slope_p * step
+    if step < 0:
+        return zero_m + slope_m * step
+    return (zero_m + zero_p) / 2
+
+
+def integrator_step(values, block, step):
+    """The model's noiseless change of x1 (block 1, step u - v) or x2 (block 2, step x1 as
+    sampled) in one cycle, in FS."""
+    if block == 1:
+        return values["g1"] * (step + values["o1"]) - loss_at(values, 1, step)
+    return values["g2"] * step - loss_at(values, 2, step)
+
+
 # Spectrum
 
 def blackman_harris(count):
@@ -279,22 +387,26 @@ STEP_SIZES_MV = (100, 25)
 # Against a 0.2 ns maximum step, 1 ns moved no cycle's step of x1 or x2 by more than 0.07 mV
 # at tt. The integ1 deck takes four to six seconds of one core a cycle.
 STEP_MAX = "1n"
+# Units 0 to 6 and their complement give equal and opposite DAC levels whatever the unit
+# weights, so the mean of an entry's readings with the two sets holds no unit weight.
+LOW_UNITS = frozenset(range(7))
+HIGH_UNITS = frozenset(range(7, UNITS))
 
 
 def integ1_schedule(sizes_mv=STEP_SIZES_MV):
-    """(step in V, entry) of every cycle: for each size, x1 moves to -1.5 sizes and takes
-    three equal steps up and three down, the last of each three an entry named by its sign
-    and size, '-' none. Each entry then ends as far from zero as it starts, so that a loss
-    which follows the level of x1 reads as gain, as it acts in the loop."""
+    """(step in V, entry) of every cycle: for each size, x1 moves to -2 sizes and takes four
+    equal steps up and four down, the second and fourth of each four readings of the entry
+    named by its sign and size, '-' none. Each reading of a rising entry mirrors one of the
+    falling entry about zero, so that a loss which follows the level of x1 reads as gain, as
+    it acts in the loop."""
     cycles = []
     level = 0.0
     for size_mv in sizes_mv:
         size = size_mv / 1000
-        cycles.append((-1.5 * size - level, "-"))
+        cycles.append((-2 * size - level, "-"))
         for sign, name in ((1, "p"), (-1, "m")):
-            cycles += [(sign * size, "-")] * 2
-            cycles.append((sign * size, f"{name}{size_mv:03d}"))
-        level = -1.5 * size
+            cycles += [(sign * size, "-"), (sign * size, f"{name}{size_mv:03d}")] * 2
+        level = -2 * size
     cycles.append((0.0, "-"))
     return cycles
 
@@ -315,6 +427,10 @@ def integ2_schedule(sizes_mv=STEP_SIZES_MV):
     return cycles
 
 
+def stop_time(cycles):
+    return steps.FIRST_PHASE1 + len(cycles) * steps.PERIOD
+
+
 def measure_lines(count):
     """Print, for every cycle, x1 at the end of phase 1 and phase 2 and x2 at the end of
     phase 2."""
@@ -330,6 +446,55 @@ def measure_lines(count):
     return lines
 
 
+def unit_sets(cycles):
+    """Units selected in each cycle: the second reading of an entry and the equal step before
+    it take units 7 to 14, every other cycle units 0 to 6. Each reading then follows a step
+    with its own units, because the units of one cycle move the next cycle's reading too."""
+    sets = [LOW_UNITS] * len(cycles)
+    seen = set()
+    for index, (step, entry) in enumerate(cycles):
+        if entry in seen:
+            sets[index - 1] = sets[index] = HIGH_UNITS
+        elif entry != "-":
+            seen.add(entry)
+    return sets
+
+
+def nominal_volts(units):
+    return FULL_SCALE_V * (2 * len(units) - UNITS) / UNITS
+
+
+def integ1_drive(cycles):
+    """(u in V as the deck writes it, units selected) of every cycle, so that u - v equals
+    the step with equal units."""
+    levels = []
+    for (step, _), units in zip(cycles, unit_sets(cycles)):
+        u = step + nominal_volts(units)
+        written = (float(steps.fmt(steps.VCM + u / 2)) - float(steps.fmt(steps.VCM - u / 2)))
+        levels.append((written, units))
+    return levels
+
+
+def integ1_stimulus(cycles):
+    """Input and select sources: one select line for units 0 to 6 and one for the others."""
+    inputs_p, inputs_n, low, high = [], [], [], []
+    for index, (u, units) in enumerate(integ1_drive(cycles)):
+        start = steps.FIRST_PHASE1 + index * steps.PERIOD
+        moved = start - steps.INPUT_LEAD - steps.EDGE
+        inputs_p.append((moved, steps.fmt(steps.VCM + u / 2)))
+        inputs_n.append((moved, steps.fmt(steps.VCM - u / 2)))
+        selected = start + steps.SELECT_LAG - steps.EDGE
+        low.append((selected, "{vdd}" if units == LOW_UNITS else "0"))
+        high.append((selected, "{vdd}" if units == HIGH_UNITS else "0"))
+    lines = ["vinp0 ninp 0 pwl("] + steps.pwl(steps.stepped(steps.fmt(steps.VCM), inputs_p))
+    lines += ["vinn0 ninn 0 pwl("] + steps.pwl(steps.stepped(steps.fmt(steps.VCM), inputs_n))
+    lines += ["rinp ninp vinp 100", "rinn ninn vinn 100", ""]
+    lines += ["vsel_low nsellow 0 pwl("] + steps.pwl(steps.stepped("{vdd}", low))
+    lines += ["vsel_high nselhigh 0 pwl("] + steps.pwl(steps.stepped("0", high))
+    lines += ["rsellow nsellow sellow 100", "rselhigh nselhigh selhigh 100"]
+    return lines
+
+
 def integ1_deck(header, netlist, cycles, max_step):
     """integ1 loaded by integ2 and the x1 part of the SAR array; x1 steps by u - v."""
     labelled = [("-", step) for step, _ in cycles]
@@ -337,12 +502,12 @@ def integ1_deck(header, netlist, cycles, max_step):
              f".include {netlist}", ""]
     lines += steps.PHASES.splitlines()
     lines += ["", "* input, x1 steps by u - v in each phase 3"]
-    lines += steps.stimulus(labelled)
+    lines += integ1_stimulus(cycles)
     lines += ["",
               "xdut vinp vinn vrefp vrefn vcm x1p x1n ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b "
               "irst irst_b",
-              "+ selhi selhi selhi selhi selhi selhi selhi sel7 sello sello sello sello sello "
-              "sello sello vdda 0 integ1",
+              "+ " + " ".join(["sellow"] * len(LOW_UNITS) + ["selhigh"] * len(HIGH_UNITS))
+              + " vdda 0 integ1",
               "", "* next stages on their own supply",
               "xint2 x1p x1n x2p x2n vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b irst irst_b "
               "vddl 0 integ2"]
@@ -350,7 +515,7 @@ def integ1_deck(header, netlist, cycles, max_step):
     lines += steps.sar_load("x1n", "n", "sbn", 30, (8, 8), "vddl")
     lines += ["", "* wire load estimate", "cwxp x1p 0 30f", "cwxn x1n 0 30f", "",
               ".control", "set num_threads=1", "save v(x1p) v(x1n) v(x2p) v(x2n)",
-              f"tran 0.1n {steps.stop_time(labelled) * 1e9:.0f}n 0 {max_step}"]
+              f"tran 0.1n {stop_time(labelled) * 1e9:.0f}n 0 {max_step}"]
     lines += measure_lines(len(cycles)) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -377,7 +542,7 @@ def integ2_deck(header, netlist, cycles, max_step):
     lines += steps.sar_load("x2n", "m", "sbm", 15, (7.5, 7.5), "vddl")
     lines += ["", "* wire load estimate", "cwx2p x2p 0 20f", "cwx2n x2n 0 20f", "",
               ".control", "set num_threads=1", "save v(x1p) v(x1n) v(x2p) v(x2n)",
-              f"tran 0.1n {steps.stop_time(cycles) * 1e9:.0f}n 0 {max_step}"]
+              f"tran 0.1n {stop_time(cycles) * 1e9:.0f}n 0 {max_step}"]
     lines += measure_lines(len(cycles)) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -421,7 +586,8 @@ def select_of(block, plate, reference):
 
 
 def dac_units(block):
-    """For each side, p first, the (select index, model, w, l) of every Cs1 unit."""
+    """For each side, p first, the (device, bottom plate) of every Cs1 unit by its sel
+    line, with the side's top plate."""
     summing = summing_nodes(block, ("x1p", "x1n"))
     sides = []
     for top in top_plates(block, summing):
@@ -433,22 +599,24 @@ def dac_units(block):
             index = select_of(block, bottom, "vrefp")
             if index in units:
                 raise ModelError(f"two units on {top} follow sel{index}")
-            units[index] = (model.lower(), *mim_size(parameters, name))
+            mim_size(parameters, name)
+            units[index] = (name.lower(), bottom)
         if sorted(units) != list(range(UNITS)):
             raise ModelError(f"{top} holds units of {len(units)} sel lines, not {UNITS}")
         sides.append([units[index] for index in range(UNITS)])
-    return sides
+    return sides, summing
 
 
 def sar_array(block):
-    """For each side, p first: every unit as (part, model, w, l), where part is u, x1, x2 or
+    """For each side, p first: every unit as (part, device), where part is u, x1, x2 or
     the group that a bit switches (g8, g4, g2)."""
     plates = {}
     for name, first, second, model, parameters in mims(block):
-        plates.setdefault(first, []).append((second, model.lower(), *mim_size(parameters, name)))
+        mim_size(parameters, name)
+        plates.setdefault(first, []).append((second, name.lower()))
     sides = {}
     for top, units in plates.items():
-        bottoms = {bottom for bottom, *_ in units}
+        bottoms = {bottom for bottom, _ in units}
         part = {}
         for bottom in bottoms:
             neighbours = set(channel_neighbours(block, bottom))
@@ -464,8 +632,7 @@ def sar_array(block):
         else:
             side = {value[0] for value in part.values()}
             if len(side) == 1:
-                sides[side.pop()] = [(part[bottom][1], model, width, length)
-                                     for bottom, model, width, length in units]
+                sides[side.pop()] = [(part[bottom][1], name) for bottom, name in units]
     if sorted(sides) != ["n", "p"]:
         raise ModelError("cannot find the SAR array's two top plates")
     for side in ("p", "n"):
@@ -475,19 +642,76 @@ def sar_array(block):
     return [sides["p"], sides["n"]]
 
 
-def capacitance_deck(header, units):
-    """One AC point on every unit, each its own instance so that each takes its own
-    mismatch draw."""
-    lines = ["* Unit capacitances for the model", f".include {header}"]
-    for index, (model, width, length) in enumerate(units):
-        lines += [f"vm{index} m{index} 0 dc 0 ac 1",
-                  f"xm{index} m{index} 0 {model} w={width:g} l={length:g}"]
-    lines += [".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
-    for index in range(len(units)):
-        lines += [f"let c{index} = -imag(i(vm{index}))/(2*pi*{PROBE_HZ:g})",
-                  f'echo "mim{index} = $&c{index}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+# The drawn block in phase 3, both references at VCM so that every plate sits at 0.9 V
+# whichever switch holds it
+CHARGE_STATE = {"ph1": False, "ph1e": False, "ph2": False, "ph3": True, "irst": False}
+CHARGE_VCM = 0.9
+
+
+def charge_deck(header, block, units, summing, vdd):
+    """integ1 in phase 3 with each summing node, first-stage gate and output held by a
+    source, and a current meter from every unit's bottom plate to the references.
+
+    Driving one summing node gives, in each meter, the capacitance between that plate and
+    the summing node with its top plate, wiring included: by reciprocity the charge that
+    the plate delivers there when its switch moves. The gates are held so that the ring
+    amplifier does not amplify the drive, and the outputs because in phase 3 the ring
+    amplifier supplies a plate's coupling to x1, which must not count."""
+    _, gates = integ_loop.loop_nets(block, ("x1p", "x1n"))
+    lines = list(block["lines"])
+    for side, (node, gate) in enumerate(zip(summing, gates)):
+        lines += [f"vsum{side} {node} 0 dc {CHARGE_VCM:g} ac 0",
+                  f"vgate{side} {gate} 0 dc {vdd / 2:g}"]
+    for side, plates in enumerate(units):
+        lines += [f"vplate{side}_{k} {bottom} vrefp 0" for k, (_, bottom) in enumerate(plates)]
+    deck = ["* Unit charges of the drawn first integrator", f".include {header}",
+            integ_loop.subcircuit(block, "integ1_charge", lines), "",
+            f"vvdda vdda 0 {vdd:g}", f"vvrefp vrefp 0 {CHARGE_VCM:g}",
+            f"vvrefn vrefn 0 {CHARGE_VCM:g}", f"vvcm vcm 0 {CHARGE_VCM:g}",
+            f"vvinp vinp 0 {CHARGE_VCM:g}", f"vvinn vinn 0 {CHARGE_VCM:g}",
+            f"vx1p x1p 0 {CHARGE_VCM:g}", f"vx1n x1n 0 {CHARGE_VCM:g}", f"vsel sel 0 {vdd:g}"]
+    deck += integ_loop.phase_sources(CHARGE_STATE, vdd)
+    ports = {port: port for port in block["ports"]}
+    ports.update({f"sel{k}": "sel" for k in range(UNITS)})
+    ports["vssa"] = "0"
+    deck += ["xdut " + " ".join(ports[port] for port in block["ports"]) + " integ1_charge",
+             "", ".control", "set num_threads=1"]
+    for side in (0, 1):
+        deck += ["", f"* drive the {'pn'[side]} summing node",
+                 f"alter @v.xdut.vsum{side}[acmag] = 1",
+                 f"alter @v.xdut.vsum{1 - side}[acmag] = 0",
+                 f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
+        for plate_side, plates in enumerate(units):
+            for k in range(len(plates)):
+                meter = f"v.xdut.vplate{plate_side}_{k}#branch"
+                deck += [f"let c = imag({meter})/(2*pi*{PROBE_HZ:g})",
+                         f'echo "charge {side} {plate_side} {k} $&c"']
+    deck += [".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+CHARGE = re.compile(r"^charge (\d) (\d) (\d+) (\S+)$", re.MULTILINE)
+
+
+def read_charges(output):
+    """{(driven side, plate side, unit): farad} from the charge deck."""
+    found = {}
+    for match in CHARGE.finditer(output):
+        try:
+            value = float(match.group(4))
+        except ValueError as error:
+            raise ModelError(f"the charge deck printed {match.group(4)}") from error
+        found[tuple(int(match.group(k)) for k in (1, 2, 3))] = value
+    if len(found) != 4 * UNITS:
+        raise ModelError(f"the charge deck printed {len(found)} of {4 * UNITS} couplings")
+    return found
+
+
+def unit_weights(found):
+    """Each unit's weight in fF on each side: the charge into that side's summing node from
+    its own plate less that from its complement's plate, which moves the other way."""
+    return [[1e15 * (found[(side, side, k)] - found[(side, 1 - side, k)])
+             for k in range(UNITS)] for side in (0, 1)]
 
 
 def thresholds_from_array(sides):
@@ -515,23 +739,64 @@ def input_weight(sides):
                           for side in sides]))
 
 
-def capacitances(folder, header, integ1, sar):
-    """DAC units of integ1 (fF, p and n sides) and the SAR array's units, from one AC run."""
-    dac = dac_units(integ1)
+def capacitances(folder, header, integ1, sar, vdd):
+    """Unit weights of integ1's DAC in fF (p side, then n side) from the drawn block, and
+    the SAR array's units as (part, farad) from the sample's die."""
+    units, summing = dac_units(integ1)
     array = sar_array(sar)
-    instances = [unit for side in dac for unit in side]
-    instances += [unit[1:] for side in array for unit in side]
-    output, seconds = simulate(folder, "capacitance", capacitance_deck(header, instances))
-    farads = [printed(output, f"mim{index}") for index in range(len(instances))]
-    if min(farads) <= 0:
-        raise ModelError("a unit capacitance is not positive")
-    dac_ff = [[1e15 * farads[side * UNITS + k] for k in range(UNITS)] for side in (0, 1)]
-    offset = 2 * UNITS
+    deck = die.on_die(folder, charge_deck(header, integ1, units, summing, vdd),
+                      {"integ1": "xdut."}, flat=True)
+    output, seconds = simulate(folder, "capacitance", deck)
+    dac_ff = unit_weights(read_charges(output))
+    if min(min(side) for side in dac_ff) <= 0:
+        raise ModelError("a unit weight is not positive")
+    drawn = die.capacitances(folder, "sar")
     sar_sides = []
     for side in array:
-        sar_sides.append([(unit[0], farads[offset + k]) for k, unit in enumerate(side)])
-        offset += len(side)
+        missing = [device for _, device in side if device not in drawn]
+        if missing:
+            raise ModelError(f"the die holds no capacitance of {missing[0]}")
+        sar_sides.append([(part, drawn[device]) for part, device in side])
     return dac_ff, sar_sides, seconds
+
+
+def unit_figures(folder, integ1, dac_ff):
+    """Spread of the unit weights, and each unit's weight beyond its bare capacitor, which
+    is the wiring's share."""
+    units, _ = dac_units(integ1)
+    drawn = die.capacitances(folder, "integ1")
+    weights = np.array(dac_ff)
+    bare = 1e15 * np.array([[drawn[device] for device, _ in side] for side in units])
+    wiring = weights - bare
+    figures = {"unit_bare_spread_pct": 100 * float(np.std(bare) / np.mean(bare)),
+               "unit_wiring_mean_ff": float(np.mean(wiring)),
+               "unit_wiring_spread_ff": float(np.max(wiring) - np.min(wiring))}
+    for side, label in enumerate("pn"):
+        for k in range(UNITS):
+            figures[f"unit_{label}{k}_wiring_ff"] = float(wiring[side][k])
+    progress("unit weights in fF, bare capacitor and wiring:")
+    for side, label in enumerate("pn"):
+        progress(f"  {label}: " + " ".join(f"{w:.2f}" for w in weights[side]))
+        progress(f"  {label} wiring: " + " ".join(f"{w:+.3f}" for w in wiring[side]))
+    return figures
+
+
+DIE_DECKS = ("capacitance", "bisection", "ktc", "noise", "integ1_steps", "integ2_steps")
+
+
+def die_check(folder, decks=DIE_DECKS):
+    """The probe devices of every block deck beside the die: the value each deck ran with
+    and the one it drew itself."""
+    table = die.check(folder, decks)
+    draws = die.read_draws(folder)
+    for name, device, parameter in sorted({row[1:4] for row in table}):
+        value = [row[3] for row in draws[name] if die.flat_name(row[0]) == die.flat_name(device)
+                 and row[2] == parameter]
+        runs = [f"{deck} {used:.6g} (own draw {own:.6g})"
+                for deck, block, probed, kind, own, used in table
+                if (block, probed, kind) == (name, device, parameter)]
+        progress(f"die: {name} {device} {parameter}: die {value[0]:.6g}, " + ", ".join(runs))
+    return {"die_decks": len({row[0] for row in table}), "die_probes": len(table)}
 
 
 # Quantizer offset
@@ -660,7 +925,8 @@ def amplifier_noise(folder, header, netlist, block, vdd):
               "op", f"noise {probe} vinject0 dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
               "let summing_v2 = onoise_total^2",
               'echo "summing_v2 = $&summing_v2"', ".endc", ".end"]
-    output, seconds = simulate(folder, "noise", "\n".join(lines) + "\n")
+    output, seconds = simulate(folder, "noise", die.on_die(folder, "\n".join(lines) + "\n",
+                                                           {"integ1": "xdut."}, flat=True))
     return printed(output, "summing_v2"), seconds
 
 
@@ -685,31 +951,96 @@ def read_cycles(output, count):
     return [found[index] for index in range(count)]
 
 
-def dac_volts(code, dac_ff):
-    """Differential DAC level of the step deck's codes 7 and 8 (units 0..6 and, for 8, unit 7
-    on) with the sample's unit capacitances."""
-    selected = [unit < 7 or (unit == 7 and code == 8) for unit in range(UNITS)]
+def dac_volts(units, dac_ff):
+    """Differential DAC level with the given units selected, from the sample's unit
+    capacitances."""
     level = 0.0
     for side in dac_ff:
-        picked = sum(c for c, on in zip(side, selected) if on)
+        picked = sum(c for unit, c in enumerate(side) if unit in units)
         level += (2 * picked - sum(side)) / sum(side) / 2
     return FULL_SCALE_V * level
 
 
 def integ1_losses(cycles, measured, dac_ff):
-    """(step, x1(n+1) - x1(n) - step) in FS of each entry, x1 settled before phase 3. The
-    step is u - v with the sample's DAC."""
-    drives = steps.drive([("-", step) for step, _ in cycles])
-    losses = {}
-    for index, ((step, entry), (u, code)) in enumerate(zip(cycles, drives)):
+    """Entries, half differences, the level share and the fit's rms misfit of integ1's
+    steps, in FS.
+
+    A reading is x1(n+1) - x1(n) - (u - v), x1 settled before phase 3 and v from the
+    sample's DAC. The loss that follows the mean level of x1 over the step is fitted with
+    the rest, and each reading is taken back to the level that the schedule meant, because
+    the losses themselves move x1 off it. An entry is then the mean of its readings with
+    units 0 to 6 and with their complement, and its half difference is the gain times the
+    DAC level of units 0 to 6 beyond dac_ff. Note that the half difference also holds any
+    loss that follows u, which is 2/15 FS apart in the two readings."""
+    drives = integ1_drive(cycles)
+    readings = []
+    level = 0.0
+    for index, ((step, entry), (u, units)) in enumerate(zip(cycles, drives)):
         if entry == "-":
+            level += step
             continue
-        if index + 1 == len(cycles):
-            raise ModelError("an entry is the last cycle, so its loss has no end")
-        actual = u - dac_volts(code, dac_ff)
-        losses[entry] = (actual / FULL_SCALE_V,
-                         (measured[index + 1][1] - measured[index][1] - actual) / FULL_SCALE_V)
-    return losses
+        if index + 1 == len(cycles) or index == 0:
+            raise ModelError(f"entry {entry} has no cycle before or after it")
+        if drives[index - 1][1] != units or cycles[index - 1][0] != step:
+            raise ModelError(f"a reading of {entry} does not follow an equal step with its units")
+        actual = u - dac_volts(units, dac_ff)
+        residue = measured[index + 1][1] - measured[index][1] - actual
+        readings.append({"entry": entry, "units": units, "step": actual / FULL_SCALE_V,
+                         "residue": residue / FULL_SCALE_V,
+                         "level": (measured[index][1] + actual / 2) / FULL_SCALE_V,
+                         "meant": (level + step / 2) / FULL_SCALE_V})
+        level += step
+
+    # Fit each sign's line, the level share and the unit sets' term
+    rows = []
+    for reading in readings:
+        rising = reading["step"] > 0
+        rows.append([float(rising), rising * reading["step"], float(not rising),
+                     (not rising) * reading["step"], reading["level"],
+                     1.0 if reading["units"] == HIGH_UNITS else -1.0])
+    if len(rows) < 8:
+        raise ModelError(f"{len(rows)} readings cannot separate six terms with a check")
+    residues = np.array([reading["residue"] for reading in readings])
+    solution = np.linalg.lstsq(np.array(rows), residues, rcond=None)[0]
+    level_share = float(solution[4])
+    misfit = float(np.sqrt(np.mean((np.array(rows) @ solution - residues) ** 2)))
+
+    found = {}
+    for reading in readings:
+        corrected = reading["residue"] - level_share * (reading["level"] - reading["meant"])
+        found.setdefault(reading["entry"], {})[reading["units"]] = (reading["step"], corrected,
+                                                                    reading["meant"])
+    losses, halves = {}, {}
+    for entry, reads in found.items():
+        if set(reads) != {LOW_UNITS, HIGH_UNITS}:
+            raise ModelError(f"entry {entry} is not read once with each unit set")
+        low, high = reads[LOW_UNITS], reads[HIGH_UNITS]
+        losses[entry] = ((low[0] + high[0]) / 2, (low[1] + high[1]) / 2)
+        halves[entry] = (high[1] - low[1] - level_share * (high[2] - low[2])) / 2
+    return losses, halves, {"level_share": level_share, "misfit": misfit}
+
+
+def unit_weight_reads(halves, dac_ff, gain):
+    """Mean unit capacitance of units 0 to 6 and of units 7 to 14 in fF, as dac_ff gives it
+    and as the steps read it, and the spread of the steps' reads over the entries."""
+    shares = [0.5 * (p / sum(dac_ff[0]) + n / sum(dac_ff[1]))
+              for p, n in zip(dac_ff[0], dac_ff[1])]
+    total = (sum(dac_ff[0]) + sum(dac_ff[1])) / 2
+    low = sum(shares[unit] for unit in LOW_UNITS)
+    # A level error of e FS is a share error of e/2
+    reads = [low + half / gain / 2 for half in halves.values()]
+    read = float(np.mean(reads))
+    return {"units_0_6_dac_ff": low * total / len(LOW_UNITS),
+            "units_0_6_steps_ff": read * total / len(LOW_UNITS),
+            "units_7_14_dac_ff": (1 - low) * total / len(HIGH_UNITS),
+            "units_7_14_steps_ff": (1 - read) * total / len(HIGH_UNITS),
+            "units_0_6_steps_spread_ff": (max(reads) - min(reads)) * total / len(LOW_UNITS)}
+
+
+def fixed_loss(lines):
+    """Each sign's line taken to a zero step, in FS, and the worse of the two."""
+    zero_m, zero_p = lines[0][1], lines[1][1]
+    return zero_m, zero_p, max(abs(zero_m), abs(zero_p))
 
 
 def sampled_ratio(measured):
@@ -754,16 +1085,16 @@ def fit_integrator(entries, split_offset):
 
 def integrator_figures(folder, header, netlist, dac_ff):
     cycles = integ1_schedule()
-    output, first_seconds = simulate(folder, "integ1_steps",
-                                     integ1_deck(header, netlist, cycles, STEP_MAX))
+    output, first_seconds = simulate(folder, "integ1_steps", die.on_die(
+        folder, integ1_deck(header, netlist, cycles, STEP_MAX)))
     measured = read_cycles(output, len(cycles))
-    first = integ1_losses(cycles, measured, dac_ff)
+    first, halves, terms = integ1_losses(cycles, measured, dac_ff)
     ratio = sampled_ratio(measured)
     cycles = integ2_schedule()
-    output, second_seconds = simulate(folder, "integ2_steps",
-                                      integ2_deck(header, netlist, cycles, STEP_MAX))
+    output, second_seconds = simulate(folder, "integ2_steps", die.on_die(
+        folder, integ2_deck(header, netlist, cycles, STEP_MAX)))
     second = integ2_losses(cycles, read_cycles(output, len(cycles)))
-    return first, second, ratio, first_seconds + second_seconds
+    return first, halves, terms, second, ratio, first_seconds + second_seconds
 
 
 # Bench
@@ -776,14 +1107,19 @@ def block_runs(folder, header, netlist, vdd, temp_c):
     sar = flatten(blocks, "sar")
     figures = {}
 
-    progress("unit capacitances of the DAC and the SAR array")
-    dac_ff, sar_sides, figures["capacitance_s"] = capacitances(folder, header, integ1, sar)
+    progress("one mismatch draw for every block deck")
+    figures["die_s"] = die.draw(folder, header, netlist)
+
+    progress("unit weights of the drawn DAC and the SAR array's units")
+    dac_ff, sar_sides, figures["capacitance_s"] = capacitances(folder, header, integ1, sar, vdd)
+    figures.update(unit_figures(folder, integ1, dac_ff))
     thresholds = thresholds_from_array(sar_sides)
     weight = input_weight(sar_sides)
 
     progress("quantizer offset by bisection")
     output, figures["bisection_s"] = simulate(folder, "bisection",
-                                              bisection_deck(header, netlist, vdd))
+                                              die.on_die(folder, bisection_deck(header, netlist,
+                                                                                vdd)))
     msb_threshold_v = printed(output, "msb_threshold_v")
     if abs(msb_threshold_v) >= BISECTION_SPAN_V * (1 - 0.5 ** BISECTION_STEPS):
         raise ModelError(f"the MSB threshold lies at the end of the bisection's span "
@@ -792,7 +1128,7 @@ def block_runs(folder, header, netlist, vdd, temp_c):
 
     progress("kT/C and RA1 noise estimate")
     started = os.times()
-    cs1, cc, gate = ktc.run(header, netlist, folder, vdd)
+    cs1, cc, gate = ktc.run(header, netlist, folder, vdd, same_die=True)
     finished = os.times()
     figures["ktc_s"] = finished.children_user - started.children_user
     ktc_v2 = ktc.noise_v2(cs1, cc, gate, kelvin=273.15 + temp_c)
@@ -803,9 +1139,9 @@ def block_runs(folder, header, netlist, vdd, temp_c):
 
     progress("integrator steps")
     losses = {}
-    losses[1], losses[2], ratio, figures["steps_s"] = integrator_figures(folder, header,
-                                                                         netlist, dac_ff)
-    g1, o1, table1, _ = fit_integrator(losses[1], split_offset=True)
+    losses[1], halves, terms, losses[2], ratio, figures["steps_s"] = \
+        integrator_figures(folder, header, netlist, dac_ff)
+    g1, o1, table1, lines1 = fit_integrator(losses[1], split_offset=True)
     g2, _, table2, _ = fit_integrator(losses[2], split_offset=False)
     # integ2 was stepped from a source; in the loop it samples x1 as the kick leaves it
     g2 *= ratio
@@ -842,8 +1178,16 @@ def block_runs(folder, header, netlist, vdd, temp_c):
     for k, (step, loss) in enumerate(table1):
         figures[f"l1_{'p' if step > 0 else 'm'}{abs(step) * FULL_SCALE_V * 1e3:03.0f}_uv"] = \
             loss * FULL_SCALE_V * 1e6
+    zero_m, zero_p, worse = fixed_loss(lines1)
+    figures.update({"integ1_loss_zero_m_uv": zero_m * FULL_SCALE_V * 1e6,
+                    "integ1_loss_zero_p_uv": zero_p * FULL_SCALE_V * 1e6,
+                    "integ1_loss_fixed_uv": worse * FULL_SCALE_V * 1e6})
+    figures.update(unit_weight_reads(halves, dac_ff, g1))
+    figures["integ1_level_share_pct"] = 100 * terms["level_share"]
+    figures["integ1_misfit_uv"] = terms["misfit"] * FULL_SCALE_V * 1e6
     for k, level in enumerate(thresholds, start=1):
         figures[f"threshold{k}_mv"] = level * FULL_SCALE_V * 1e3
+    figures.update(die_check(folder))
     return path, figures
 
 
@@ -862,13 +1206,26 @@ def model_figures(folder, parameter_file):
         results[label] = spectrum(levels_fs(codes), SINE_BIN)
     harmonic = {label: max(results[label]["harmonics_dbc"].values())
                 for label in ("dwa", "thermometer")}
-    return {"sndr_db": results["dwa_noise"]["sndr_db"],
-            "sfdr_db": results["dwa_noise"]["sfdr_db"],
-            "dwa_drop_db": harmonic["thermometer"] - harmonic["dwa"],
-            "signal_dbfs": results["dwa_noise"]["signal_dbfs"],
-            "sndr_noiseless_db": results["dwa"]["sndr_db"],
-            "harmonic_dwa_dbc": harmonic["dwa"],
-            "harmonic_thermometer_dbc": harmonic["thermometer"]}
+    figures = {"sndr_db": results["dwa_noise"]["sndr_db"],
+               "sfdr_db": results["dwa_noise"]["sfdr_db"],
+               "dwa_drop_db": harmonic["thermometer"] - harmonic["dwa"],
+               "signal_dbfs": results["dwa_noise"]["signal_dbfs"],
+               "sndr_noiseless_db": results["dwa"]["sndr_db"],
+               "harmonic_dwa_dbc": harmonic["dwa"],
+               "harmonic_thermometer_dbc": harmonic["thermometer"]}
+
+    # Each in-band order with DWA on and off
+    orders = sorted(results["dwa"]["harmonics_dbc"])
+    if orders != sorted(results["thermometer"]["harmonics_dbc"]) or not orders:
+        raise ModelError("the runs with DWA on and off hold different harmonic orders")
+    progress("harmonic  DWA on  DWA off (dBc)")
+    for order in orders:
+        on = results["dwa"]["harmonics_dbc"][order]
+        off = results["thermometer"]["harmonics_dbc"][order]
+        figures[f"h{order}_dwa_dbc"] = on
+        figures[f"h{order}_thermometer_dbc"] = off
+        progress(f"{order:8d}  {on:6.1f}  {off:7.1f}")
+    return figures
 
 
 def main():
@@ -882,7 +1239,8 @@ def main():
     try:
         parameter_file, figures = block_runs(folder, header, netlist, vdd, temp_c)
         results = model_figures(folder, parameter_file)
-    except (ModelError, NetlistError, ktc.KtcError, integ_loop.LoopError, OSError) as error:
+    except (ModelError, NetlistError, ktc.KtcError, integ_loop.LoopError, die.DieError,
+            OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     finished = os.times()

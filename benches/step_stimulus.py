@@ -18,13 +18,10 @@ PHASE3_END = 98.4e-9
 VCM = 0.9
 VREF_SPAN = 0.8
 UNITS = 15
-SIZES_MV = (10, 25, 50, 100, 150, 215)
 LOCKED_MV = 200
 # x2 steps are the x1 that integ2 samples, which stays within +-150 mV in the loop
 INTEG2_LOCKED_MV = 100
-INTEG2_SIZES_MV = (10, 25, 50, 100, 150)
-# Halving it to 0.1 ns moved integ1_step.err_mv by 0.002 mV, and no entry of the loss table by
-# more than 0.015 mV, at ss_cold, -40 C; 0.5 ns read the small steps' losses up to 0.03 mV off.
+# Halving it to 0.1 ns moved integ1_step.err_mv by 0.002 mV at ss_cold, -40 C.
 MAX_STEP = "0.2n"
 DECKS = {"integ1": "integ1_step.sp", "integ2": "integ2_step.sp", "integ1_drawn": "integ1_step_drawn.sp"}
 
@@ -34,30 +31,15 @@ def dac_level(code):
     return VREF_SPAN * (2 * code - UNITS) / UNITS
 
 
-def schedule(locked_mv=LOCKED_MV, sizes_mv=SIZES_MV):
-    """(label, step in V) for every cycle; the label names the cycle's entry, '-' none."""
-    cycles = []
-
-    # locked figure: alternate about zero, each step from a settled opposite one
+def schedule(locked_mv=LOCKED_MV):
+    """(label, step in V) for every cycle: the steps alternate about zero, each from a settled
+    opposite one. The last cycle only sets the input that moves in the phase 2 before it, and
+    the run ends where it begins."""
     step = locked_mv / 1000
-    cycles.append(("-", -step / 2))
+    cycles = [("-", -step / 2)]
     for sign in (1, -1, 1):
         cycles.append(("err", sign * step))
     cycles.append(("-", -step / 2))
-
-    # loss table: three equal steps of each sign about zero, the blocks in turn
-    # starting low and high so that x2 downstream stays within its range
-    level = 0.0
-    for index, size_mv in enumerate(sizes_mv):
-        size = size_mv / 1000
-        first = 1 if index % 2 == 0 else -1
-        cycles.append(("-", -first * 1.5 * size - level))
-        for sign in (first, -first):
-            cycles.append(("-", sign * size))
-            cycles.append(("-", sign * size))
-            cycles.append((f"{'p' if sign > 0 else 'm'}{size_mv:03d}", sign * size))
-        level = -first * 1.5 * size
-    cycles.append(("-", -level))
     return cycles
 
 
@@ -114,7 +96,8 @@ def stimulus(cycles):
 
 
 def stop_time(cycles):
-    return FIRST_PHASE1 + len(cycles) * PERIOD
+    """End of the run: the start of the last cycle."""
+    return FIRST_PHASE1 + (len(cycles) - 1) * PERIOD
 
 
 PHASES = """\
@@ -170,10 +153,10 @@ def sar_load(node, plate, bottom, units, width, supply):
 
 
 def measures(cycles, node, ideal):
-    """Control lines that print one 'step' line a cycle for the post script: index, label,
-    ideal step, output at the end of phase 2 and at the end of phase 3."""
+    """Control lines that print one 'step' line for every cycle but the last, for the post
+    script: index, label, ideal step, output at the end of phase 2 and at the end of phase 3."""
     lines = [f"let dx = v({node}p) - v({node}n)"]
-    for index, (label, step) in enumerate(cycles):
+    for index, (label, step) in enumerate(cycles[:-1]):
         start = FIRST_PHASE1 + index * PERIOD
         lines.append(f"meas tran a{index} find dx at={(start + PHASE2_END) * 1e9:.1f}n")
         lines.append(f"meas tran b{index} find dx at={(start + PHASE3_END) * 1e9:.1f}n")
@@ -253,7 +236,7 @@ def integ1_deck(max_step, drawn_load=False):
 
 def integ2_deck(max_step):
     # x1 in cycle k is what the source integrator left in phase 3 of cycle k - 1
-    cycles = [("-", 0.0)] + schedule(INTEG2_LOCKED_MV, INTEG2_SIZES_MV)
+    cycles = [("-", 0.0)] + schedule(INTEG2_LOCKED_MV)
     levels = [step for label, step in cycles]
     source = [("-", after - before) for before, after in zip(levels, levels[1:] + [0.0])]
     lines = ["* Second integrator step response",
@@ -279,7 +262,7 @@ def integ2_deck(max_step):
               f"tran 0.1n {stop_time(cycles) * 1e9:.0f}n 0 {max_step}", "",
               "* x1 as sampled at the end of phase 1 is the ideal x2 step",
               "let dx1 = v(x1p) - v(x1n)"]
-    for index in range(len(cycles)):
+    for index in range(len(cycles) - 1):
         start = FIRST_PHASE1 + index * PERIOD
         lines.append(f"meas tran c{index} find dx1 at={(start + PHASE1_END) * 1e9:.1f}n")
     lines += ["", "* x2 at the end of phase 2 and of phase 3 in every cycle"]

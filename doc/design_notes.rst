@@ -249,6 +249,23 @@ SAR budget against the DWA logic
    the routed controller meets setup with 0.505 ns at slow and 1.356 ns at fast. The worst path
    at slow is now the sel output against phase 3.
 
+Loop bench
+----------
+
+Cost of a loop run
+   One 96-cycle loop run at tt, +0.4 FS (extracted first integrator, port buffers, KLU with
+   device bypass) took 3090 s of one core beside five to seven other simulations. ngspice's
+   ``rusage all`` gave 6341 equations with 54,526 non-zeroes after fill-in, 94,659 time points,
+   of which 24,721 (26 %) were rejected, and 401,420 Newton iterations, 4.2 a time point.
+   Device evaluation took 2096 s (69 %), factorisation 476 s, solve 112 s and the truncation
+   error control 150 s. The time goes into the devices and into the time points that the
+   SAR's decisions and the phase edges force at trtol = 1, which the XSPICE bridges hold. A
+   25-sample run with vntol 1e-5 and abstol 1e-11 gave the same codes as the default
+   tolerances but only 2.7 % fewer iterations and 2 % less time (778 against 793 s), which is
+   within the spread of a shared machine, so it was not taken. Of the settings tried before
+   (xtrtol 2, 4 and 7, reltol 2e-3, gear, the sparse solver, a 20 ns maximum step), none that
+   keeps every device was both faster and gave the same codes, so the deck is unchanged.
+
 Layout of the first integrator
 ------------------------------
 

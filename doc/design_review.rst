@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it and reported the faults below, each with its failing case. A second
 set of cases (S1 to S4) came from a later reading of the plan and the specification, and a review
-of the first landing, with simulations, gave R9 to R17. The table gives the severity, the fix,
-and the test or run that covers each finding today. A finding whose cover is not built yet says
-so.
+of the first landing, with simulations, gave R9 to R17. A review of the drawn integrator and the
+model, with simulations, gave R18 to R27, and a review of the plan for the ring amplifier's bias
+gave R28 to R31. The table gives the severity, the fix, and the test or run that covers each
+finding today. A finding whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +73,8 @@ so.
      - Costs margin
      - The model takes the quantizer's offset and thresholds from a SAR run, and both loops start
        from the same reset state.
-     - The agree bench (``benches/agree.py``) at the three inputs at tt, which also prints the
-       triangular-window difference.
+     - The loop bench at the three inputs at tt (row agreement), which runs the model from the
+       transistor loop's reset state and also prints the triangular-window difference.
    * - R8
      - The 86 dB stretch row is out of reach with the planned capacitors (about 83 dB at 27 C).
      - Cosmetic
@@ -191,3 +192,115 @@ so.
      - The startup deck also runs the same amplifiers from a settled supply and times the ramped
        run against those final values, not its own.
      - Row startup.
+   * - R18
+     - The extracted integ1_step reads 12.0 mV at ff_hot, 85 C and 5.1 mV at -40 C. At ff and
+       1.98 V the dead-zone resistor drops 0.82 V, so stage 2 leaves saturation and its gain
+       falls from 20 to 4, and the weak output pair rests at 3 to 9 nA at -40 C and about
+       170 nA at 85 C.
+     - Blocks the specification
+     - A bias that holds the ring amplifier's loop gain over process, supply and temperature.
+     - Not built yet. integ1_step and integ1_loss stand in signoff/pending.
+   * - R19
+     - The step decks drove code 7 for rising steps and code 8 for falling ones, so unit 7's
+       weight error read as a loss that follows the sign, which the model applied on every
+       cycle where DWA cannot shape it.
+     - Costs margin
+     - The loss tables are measured in the model bench's integ1 step run, where each entry is
+       read once with units 0 to 6 and once with units 7 to 14 selected. The two sets give equal
+       and opposite DAC levels whatever the unit weights, so their mean holds no unit weight,
+       and their difference is printed beside the unit weights that the model takes.
+     - ``tests/test_model_losses.py`` (a synthetic integrator with a unit weight error and a
+       sign-following loss of known sizes, in both orders), and the model bench at every corner
+       (row integ1_loss at both temperature ends and 27 C).
+   * - R20
+     - The agreement row resolves one code in 64 (0.0021 FS), so a model with gains 20 % off
+       and five times the loss still passes it.
+     - Costs margin
+     - The loop bench replays the transistor loop's codes through the model's equations, a cycle
+       at a time from the transistors' own sampled x1 and x2, and prints the largest x1 and x2
+       differences over cycles 33 to 96, beside the same for a g1 2 % off and for doubled loss
+       tables.
+     - The project's own rows loop_replay_x1 and loop_replay_x2 at every corner, and
+       ``tests/test_loop_replay.py``, in which a model with g1 = 0.8 fails and the nominal model
+       passes. Both rows miss today and stand in signoff/pending with their analysis.
+   * - R21
+     - The model's unit weights came from bare MIMs, without the drawn array's column coupling
+       (about +-0.47 %), and each block deck drew its own mismatch, so one sample was not one
+       die.
+     - Costs margin
+     - The unit weights are the charges that each unit's bottom plate delivers into the
+       summing node of the extracted integ1 in phase 3. A deck that holds every block once
+       draws the sample's mismatch, and each block deck of the sample takes those values
+       before its analysis. Each deck's log is checked against the draw.
+     - ``tests/test_die.py``, and the model bench's die check, which fails a run whose decks
+       do not hold the sample's values.
+   * - R22
+     - dwa_drop_db compares the largest harmonics with DWA on and off, which can have different
+       causes (the 13th, a loss tone, against the 2nd).
+     - Cosmetic
+     - The locked row is kept, and the model bench also prints every in-band harmonic order
+       with DWA on and off.
+     - The model bench at every corner and sample.
+   * - R23
+     - Every model run in the tests used nominal parameters, so a flipped sign of the loss, o1
+       or oq, or a factor of 2 in a gain, passed them.
+     - Costs margin
+     - Known-answer runs with an asymmetric loss table, non-zero o1 and oq and gains away from
+       one, which check each x1 and x2 step, the DAC level with unequal units and the DC shift
+       against hand values.
+     - ``tests/test_model_known.py``.
+   * - R24
+     - The RTL turns an unknown bit of sar_d into 0, but the synthesised netlist passes it to
+       the outputs, and the reset test runs on RTL only.
+     - Costs margin
+     - The reset and unknown-input tests also run on the synthesised netlist.
+     - Not built yet.
+   * - R25
+     - The controller's constraints count the SAR's time from the phase request, not from CLK,
+       and no bench prints the delays that they cite.
+     - Costs margin
+     - The clkgen bench prints the delay from CLK to each phase, and the constraints take their
+       budgets from those figures.
+     - Not built yet.
+   * - R26
+     - Two clean CI runs of one commit took 104.4 and 116.6 minutes of the 120-minute limit. The
+       agree runs waited behind about 80 short runs, the step decks spent 240 core-minutes on
+       loss tables that no locked row reads, and the tt loop at +0.4 FS ran twice.
+     - Blocks landing
+     - One loop bench runs the transistor loop and the model beside it, and the agreement row
+       sits next to the loop rows, so the five loop runs start first. The step decks run only
+       the steps that their rows read, and the loss rows read the model bench.
+     - The CI wall time and every bench's core-minutes in the README.
+   * - R27
+     - The documents lag the project: the rows generator labels built benches as not built, and
+       the agreement row was called met without its one-code resolution.
+     - Cosmetic
+     - The README gives the agreement's resolution and the replay rows beside it, and signoff's
+       pending list matches this run's figures.
+     - Partly built. The rows generator's labels and the datasheet's grid and harmonic tables
+       are not built yet.
+   * - R28
+     - The weak and the floor output pairs share their gates, so one replica cannot bias both.
+     - Blocks the specification
+     - The phase-3 current is a switched copy of the weak device, or the floor pair gets its own
+       replica.
+     - Not built yet.
+   * - R29
+     - Goals stated on the schematic pass today's failing design, because the wiring on dp cuts
+       the coupling into stage 2 from 0.71 to 0.48.
+     - Blocks the specification
+     - The bias goals hold on the extracted view, or on the schematic with the extracted wiring
+       of dp, gp, bnp, bpp and mp.
+     - Not built yet.
+   * - R30
+     - A bias that sets the output gates directly leaves the dead-zone resistor inert.
+     - Blocks the specification
+     - A regulated local supply for stages 2 and 3, which keeps the resistor as the dead-zone
+       element.
+     - Not built yet.
+   * - R31
+     - Holding the loop gain where ff, 85 C needs it raises it most at ss, -40 C, where integ2
+       has 3.65 degrees to spare.
+     - Costs margin
+     - integ2 gets its own set point, and its loops are in the grid.
+     - Not built yet.

@@ -1,7 +1,6 @@
 # Loop measurement tests
 
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import loop  # noqa: E402
 from measure import (MeasureError, code_to_fs, ideal_code, loop_codes,  # noqa: E402
                      output_common_mode, quantizer_errors, read_table, rising_edges,
                      threshold_distance, unfinished_conversions, window_mean_error)
@@ -138,32 +138,37 @@ def test_missing_and_garbled_files(tmp_path):
         read_table(str(short))
 
 
-def run_post(folder, vin_fs="0.4"):
-    environ = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDDD=str(VDD),
-                   SIGNOFF_VIN_FS=vin_fs)
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
-                          env=environ, capture_output=True, text=True)
-
-
-def test_post_script_figures(tmp_path):
+def test_loop_bench_figures():
     # Alternate codes 10 and 11: mean 6/15 FS, exactly +0.4 FS.
     codes = [10, 11] * 50
-    write_table(tmp_path / "loop.dat", waveforms(codes))
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["mean_fs"]) == pytest.approx(0.4, abs=1e-6)
-    assert float(figures["err_fs"]) == pytest.approx(0.0, abs=1e-6)
-    assert figures["unfinished"] == "0"
-    assert figures["quantizer_errors"] == "0"
-    assert float(figures["x1_cm_mv"]) == pytest.approx(0.0, abs=0.01)
-    assert float(figures["x2_cm_mv"]) == pytest.approx(0.0, abs=0.01)
+    decoded, figures = loop.transistor_figures(waveforms(codes), VDD, 0.4)
+    assert decoded == codes
+    assert figures["mean_fs"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["err_fs"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["unfinished"] == 0
+    assert figures["quantizer_errors"] == 0
+    assert figures["x1_cm_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["x2_cm_mv"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_post_script_fails_without_data(tmp_path):
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "cannot read" in result.stderr
+def test_loop_bench_agreement_figures():
+    transistor = [10, 11] * 48
+    modelled = [10, 11] * 47 + [11, 11]
+    figures = loop.agreement_figures(transistor, modelled, 0.4)
+    assert figures["transistor_mean_fs"] == pytest.approx(0.4)
+    assert figures["model_err_fs"] == pytest.approx(2 / 15 / 64)
+    assert figures["triangular_err_fs"] > 0
+    with pytest.raises(loop.LoopError):
+        loop.agreement_figures(transistor, modelled[:95], 0.4)
+
+
+def test_loop_bench_reads_the_deck_figures():
+    output = "power_mw = 6.543e-01\nvddd_power_mw = 7.3e-03\n"
+    assert loop.printed(output, "power_mw") == pytest.approx(0.6543)
+    for garbled in ("", "power_mw = nan\n", "power_mw = $&power_mw\n",
+                    "power_mw = 1\npower_mw = 2\n"):
+        with pytest.raises(loop.LoopError):
+            loop.printed(garbled, "power_mw")
 
 
 def test_ideal_code_edges():

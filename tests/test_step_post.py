@@ -11,9 +11,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from step_post import StepError, figures, read_steps  # noqa: E402
 
-SIZES_MV = (10, 25, 50)
-
-
 def integrator(steps, gain_error, sign_loss, offset_loss, end_share=2.0):
     """Step lines of an integrator whose state loses, each cycle, a share of the step, a
     fixed amount that follows the step's sign and a constant. At the end of phase 3 the
@@ -29,51 +26,24 @@ def integrator(steps, gain_error, sign_loss, offset_loss, end_share=2.0):
     return "\n".join(lines) + "\n"
 
 
-def schedule(order=("p", "m")):
-    """Locked steps, then three equal steps of each sign and size, in the given order."""
-    steps = [("-", -0.1), ("err", 0.2), ("err", -0.2), ("err", 0.2), ("-", -0.1)]
-    for size_mv in SIZES_MV:
-        for name in order:
-            sign = 1 if name == "p" else -1
-            steps += [("-", sign * size_mv / 1e3)] * 2
-            steps.append((f"{name}{size_mv:03d}", sign * size_mv / 1e3))
-    steps.append(("-", 0.0))
-    return steps
+def schedule():
+    """The locked steps as the deck prints them: the last cycle has no line."""
+    return [("-", -0.1), ("err", 0.2), ("err", -0.2), ("err", 0.2)]
 
 
-@pytest.mark.parametrize("order", [("p", "m"), ("m", "p")])
-def test_known_losses(order):
-    text = integrator(schedule(order), gain_error=0.004, sign_loss=60e-6, offset_loss=-20e-6)
-    results = figures(read_steps(text))
+def test_known_error():
+    results = figures(read_steps(integrator(schedule(), 0.004, 60e-6, -20e-6)))
 
     # 200 mV: 0.8 mV of gain error plus 60 uV against the sign and 20 uV low, twice at phase 3
     assert results["err_mv"] == pytest.approx(2 * (0.8 + 0.06 + 0.02), abs=1e-6)
-    # residues are output less ideal, so a loss reads negative on a rising step
-    assert results["res_p010_mv"] == pytest.approx(-(0.04 + 0.06 - 0.02), abs=1e-6)
-    assert results["res_m010_mv"] == pytest.approx(-(-0.04 - 0.06 - 0.02), abs=1e-6)
-    assert results["end_m050_mv"] == pytest.approx(-2 * (-0.2 - 0.06 - 0.02), abs=1e-6)
-    assert results["res_zero_p_uv"] == pytest.approx(-40, abs=1e-3)
-    assert results["res_zero_m_uv"] == pytest.approx(80, abs=1e-3)
-    assert results["loss_fixed_uv"] == pytest.approx(80, abs=1e-3)
-
-
-@pytest.mark.parametrize("sign_loss, offset_loss, worst", [(75e-6, 5e-6, 80), (-30e-6, 50e-6, 80)])
-def test_fixed_loss_takes_the_worse_sign(sign_loss, offset_loss, worst):
-    text = integrator(schedule(), gain_error=-0.01, sign_loss=sign_loss, offset_loss=offset_loss)
-    assert figures(read_steps(text))["loss_fixed_uv"] == pytest.approx(worst, abs=1e-3)
-
-
-def test_gain_error_alone_is_no_fixed_loss():
-    results = figures(read_steps(integrator(schedule(), 0.02, 0.0, 0.0)))
-    assert results["loss_fixed_uv"] == pytest.approx(0, abs=1e-3)
-    assert results["res_p050_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert list(results) == ["err_mv"]
 
 
 def test_locked_figure_is_the_worse_sign():
-    steps = [("-", -0.1), ("err", 0.2), ("err", -0.2)] + schedule()[5:]
-    lines = integrator(steps, 0.0, 0.0, 0.0).splitlines()
+    lines = integrator(schedule(), 0.0, 0.0, 0.0).splitlines()
     lines[1] = "step 1 err 0.2 -0.1 0.0993"
     lines[2] = "step 2 err -0.2 0.0993 -0.1002"
+    lines[3] = "step 3 err 0.2 -0.1002 0.0998"
     assert figures(read_steps("\n".join(lines)))["err_mv"] == pytest.approx(0.7, abs=1e-6)
     lines[1], lines[2] = "step 1 err 0.2 -0.1 0.0998", "step 2 err -0.2 0.0998 -0.1016"
     assert figures(read_steps("\n".join(lines)))["err_mv"] == pytest.approx(1.4, abs=1e-6)
@@ -81,14 +51,13 @@ def test_locked_figure_is_the_worse_sign():
 
 @pytest.mark.parametrize("damage", [
     lambda text: "",
-    lambda text: text.replace("step 7 ", "step 7x "),
-    lambda text: text.replace("step 4 - ", "step 4 - nan "),
-    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("step 6 ")),
+    lambda text: text.replace("step 2 ", "step 2x "),
+    lambda text: text.replace("step 0 - ", "step 0 - nan "),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("step 1 ")),
     lambda text: text + "step 3 err 0.2 0 0.2\n",
     lambda text: text.replace(" err ", " - "),
-    lambda text: text.replace("p010", "-").replace("p025", "-"),
-    lambda text: text.replace("step 5 - 0.01 ", "step 5 - 0.01x "),
-    lambda text: text.replace(" p050 0.05 ", " p050 0.06 "),
+    lambda text: text.replace(" err ", " p010 "),
+    lambda text: text.replace("step 2 err -0.2 ", "step 2 err -0.2x "),
 ])
 def test_bad_logs_fail(damage):
     with pytest.raises(StepError):
@@ -109,7 +78,7 @@ def test_script_prints_figures(tmp_path):
     script = os.path.join(ROOT, "benches", "step_post.py")
     result = subprocess.run([sys.executable, script, str(log)], capture_output=True, text=True)
     assert result.returncode == 0
-    assert "loss_fixed_uv = 40.0000" in result.stdout
+    assert result.stdout == "err_mv = 0.0800\n"
 
 
 # The step decks and the schedule they are written from
@@ -117,17 +86,28 @@ def test_script_prints_figures(tmp_path):
 import step_stimulus  # noqa: E402
 
 
-@pytest.mark.parametrize("sizes", [(10, 25, 50, 100, 150, 215), (10, 25, 50, 100, 150)])
-def test_each_entry_is_the_third_equal_step(sizes):
-    cycles = step_stimulus.schedule(200, sizes)
-    labels = [label for label, step in cycles]
-    for size_mv in sizes:
-        for name, sign in (("p", 1), ("m", -1)):
-            index = labels.index(f"{name}{size_mv:03d}")
-            steps = [step for label, step in cycles[index - 2:index + 1]]
-            assert steps == pytest.approx([sign * size_mv / 1e3] * 3)
-    # x1 returns to zero at the end
-    assert sum(step for label, step in cycles) == pytest.approx(0, abs=1e-12)
+def test_each_step_starts_from_a_settled_opposite_one():
+    cycles = step_stimulus.schedule()
+    steps = [step for label, step in cycles]
+    assert [label for label, step in cycles] == ["-", "err", "err", "err", "-"]
+    assert steps[1:4] == pytest.approx([0.2, -0.2, 0.2])
+    assert sum(steps[:4]) == pytest.approx(0.1)
+
+
+def test_run_ends_after_the_last_measured_cycle():
+    cycles = step_stimulus.schedule()
+    last = step_stimulus.FIRST_PHASE1 + (len(cycles) - 2) * step_stimulus.PERIOD
+    assert last + step_stimulus.PHASE3_END < step_stimulus.stop_time(cycles)
+    for block in ("integ1", "integ2"):
+        deck = getattr(step_stimulus, f"{block}_deck")(step_stimulus.MAX_STEP)
+        stop = float(next(line.split()[2] for line in deck.splitlines()
+                          if line.startswith("tran ")).rstrip("n")) * 1e-9
+        times = [float(line.split("at=")[1].rstrip("n")) * 1e-9 for line in deck.splitlines()
+                 if line.startswith("meas tran") and "at=" in line]
+        print(f"{block}: {len(times)} measures, the last at {max(times) * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns")
+        assert max(times) < stop
+        window = next(line for line in deck.splitlines() if line.startswith("meas tran ra_power"))
+        assert float(window.split("to=")[1].rstrip("n")) * 1e-9 <= stop
 
 
 def test_drive_gives_the_step():
