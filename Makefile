@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hoopring.toml
 CORNER ?= tt
+VIN ?= 0.4
 
 .PHONY: all deps cosim unit loop sim signoff pending test clean layout png plots loss_table
 
@@ -28,11 +29,11 @@ build/rtl/hoopring_ctrl_cosim.vvp: rtl/hoopring_ctrl_cosim.sv rtl/hoopring_ctrl.
 unit: deps
 	$(PYTHON) -m pytest -v tests
 
-# Run the whole loop on transistors and the model beside it at one corner
+# Run the whole loop on transistors and the model beside it at one corner and DC input
 # A run takes about an hour, so follow the samples that the controller reports in the bench's log.
 loop: deps cosim
 	@rm -rf build/loop
-	@signoff sim --out build/loop $(CONFIG) loop --corner $(CORNER) & pid=$$!; \
+	@signoff sim --out build/loop $(CONFIG) loop --corner $(CORNER) --at vin_fs=$(VIN) & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null && ! ls build/loop/spec/loop/*/command.log >/dev/null 2>&1; do \
 	    sleep 2; \
 	done; \
@@ -55,7 +56,7 @@ loss_table: deps
 	@cat build/loss_table_$(CORNER)/spec/loss_table/*/loss_table.md
 
 # Sign off every configuration
-# The others run beside the modulator's, whose three loop runs set the time, and their logs are
+# The others run beside the modulator's, whose five loop runs set the time, and their logs are
 # printed when it ends.
 signoff: deps cosim layout
 	@mkdir -p build/logs

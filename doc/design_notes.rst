@@ -234,7 +234,55 @@ Loss of the first integrator sets the modulator's SNDR
    the largest in-band harmonic at -74 to -81 dBc, above the harmonics that the unit mismatch
    leaves (0.05 to 0.07 % a unit), so DWA has little to remove and model_dwa misses. The cause
    is that of the open integ1_step and integ1_loss rows: the ring amplifier's settling at ff and
-   at -40 C, and the unit bottom-plate tracks under the Ci1 straps. It is not mended.
+   at -40 C, and the unit bottom-plate tracks under the Ci1 straps. It is not mended. Read apart
+   from the unit weights (Unit 7 in the loss table, below), the sign-following part is +-74 uV
+   at tt, 27 C, where the model now meets 78 dB, and about +-660 uV at ff_hot, where it reads 65
+   to 66 dB.
+
+Unit 7 in the loss table
+   The step decks drove code 7 for rising steps and code 8 for falling ones, so only unit 7
+   switched, and its weight error read as a loss that follows the sign of the step. The model
+   applied that loss as sign(u - v) on every cycle, where DWA cannot shape it. Each entry of the
+   model bench's step run is now read twice, once with units 0 to 6 and once with units 7 to 14
+   selected, each after an equal step with the same units, because a cycle's units also move
+   the next cycle's reading by about 200 uV. The two sets give equal and opposite DAC levels
+   whatever the weights, so their mean holds no unit weight. At tt, 27 C the sign-following part
+   is now +-74 uV about a constant of -152 uV, where the code 7 and 8 readings had given +-65 uV
+   about -21 uV, and units 7 to 14 alone read a constant near -230 uV. With this and the drawn
+   unit weights below, the model reads 81.5 dB there without mismatch and 79.6 to 80.4 dB in the
+   three samples, where it read 82.0 and 77.4 to 79.4 dB.
+
+Unit weights of the drawn array
+   The model took its unit weights from bare MIMs, whose mismatch is 0.05 to 0.07 % a unit. In
+   the extracted first integrator each unit's bottom-plate track adds 6.2 to 7.5 fF into its
+   summing node, in a pattern that repeats every third unit (+-0.44 % on the p side, less on
+   the n side). The weights now come from the charge that each bottom plate delivers into the
+   summing node of the extracted block in phase 3, with the summing nodes, the first-stage
+   gates and x1 held by sources. With x1 left free the ring amplifier carried a plate's coupling
+   to x1 back in, and the n-side weights moved by 0.17 fF with the sample's transistor mismatch.
+   The pattern sets the 7th harmonic at -79 dBc with DWA off at tt, and DWA takes it to -95 dBc.
+
+One die a sample
+   ngspice hands out the draws of AGAUSS in the order in which it expands the devices of a
+   deck, so each block deck of one mismatch sample drew other values for the same device (the
+   loss of one entry moved from 155 to 317 uV over three tt samples). Placing every block in
+   every deck would keep the order, but an idle integ1 took the bisection deck from 23 to 129 s
+   of one core. A die deck now holds the three blocks once and runs no analysis, and every
+   block deck of the sample alters its devices to those values (threshold shift, MIM
+   capacitance, resistor head and body) before its first analysis. The model bench fails a
+   run whose decks do not hold the die's values.
+
+Model against the transistors, cycle by cycle
+   Replayed with the transistor loop's own codes, the model's x1 steps were 3 % (tt) and 4.3 %
+   (ff_hot) larger than the transistors' at the instant that the next stages sample x1, and
+   1.1 % and 0.8 % larger at the end of phase 2, where the step run reads them. The model takes
+   the sampling kick (x1 as sampled over x1 settled, 0.989 at tt and 0.967 at ff_hot in the
+   block run) into the second integrator's gain but not into the quantizer's input. The
+   transistors also integrate a further 1.06 mV (tt) and 3.7 mV (ff_hot) a cycle at +0.4 FS,
+   where u and v are both near 0.4 FS, while the block run's steps take v at +-1/15 FS. The
+   largest x1 difference is 7.3 mV at tt and 12.2 mV at ff_hot against the 1 mV that the
+   replay row allows, and the mean of 64 codes, which resolves one code in 64, does not show
+   either effect. Neither is mended yet.
 
 Controller
 ----------

@@ -165,7 +165,7 @@ def plot_step(simulate):
         label = f"{corner}, {temp} C: {error_mv:.2f} mV"
 
         # Locked cycles about zero
-        window = (time > 250e-9) & (time < 700e-9)
+        window = (time > 250e-9) & (time < 600e-9)
         upper.plot(time[window] * 1e9, x1[window] * 1e3, color=COLOURS[corner], lw=0.8, label=label)
 
         # Residue of the worst locked step through its phase 3

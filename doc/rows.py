@@ -20,7 +20,7 @@ NOT_BUILT = re.compile(r"^there is no \[\[bench\]\] named (\S+) yet$")
 NO_VALUE = re.compile(r"^(\d+) of (\d+) runs gave no value")
 CAUGHT = re.compile(r"^(caught by \S+?)(?:: |$)")
 # Benches not built yet, and what their figures will come from
-PLANNED_VIEWS = {"model": "model", "agree": "model against transistors", "ctrl_tb": "RTL",
+PLANNED_VIEWS = {"model": "model", "ctrl_tb": "RTL",
                  "ctrl_flow": "routed netlist"}
 
 

@@ -82,20 +82,28 @@ The project's own rows guard cases that the locked rows could miss:
 | model_sndr_nominal (model at tt, no mismatch; the model fault's row) | at least 78 dB | 82.0 dB | tt | model | met |
 
 Every row that is missed stands in `signoff/pending` with its reason, so the verdict is
-`SIGNOFF OPEN`, not `SIGNOFF PASS`. The first integrator's loss of one cycle sets most of what
-misses. Its part that follows the sign of the step enters x1 unshaped, so the model reads 82 dB
-at tt, 27 C without mismatch but 64 dB at ff_hot, and the harmonics that this loss makes lie
-above those of the unit mismatch, so DWA has little to remove. The same cause holds integ1_step
-and integ1_loss open, and the design notes give every attempt. The transistor loop converts at
-every corner, and the model agrees with it within 0.0021 FS at the three DC inputs of the
-agreement row. The power at tt is drawn from VDDA and the three reference pins. Beside it,
-VDDD draws 7.3 uW in the loop run at tt, which is the phase generator's input receivers and the
-controller's port buffers, because the controller's logic is co-simulated and draws no current.
+`SIGNOFF OPEN`, not `SIGNOFF PASS`. The first integrator's settling at ff_hot sets most of what
+misses. There its loss of one cycle follows the sign of the step by about +-660 uV, enters x1
+unshaped, and holds the model at 65 to 66 dB, and its harmonics lie above those of the unit
+weights, so DWA moves little. At tt the model meets 78 dB in every sample (79.6 to 80.4 dB) and
+DWA takes the largest harmonic down by 8 to 10 dB. The same cause holds integ1_step and
+integ1_loss open, and the design notes give every attempt.
 
-Each integrator step is measured from the settled state at the end of its own phase 2. The
-step benches also print the loss of one cycle against step size and sign (10 to 215 mV for the
-first integrator, 10 to 150 mV for the second), each entry the last of three equal steps. The
-model bench takes its own shorter table (25 and 100 mV of each sign on the extracted block).
+The transistor loop converts at every corner. The agreement row compares means of 64 codes,
+which resolve one code in 64 (0.0021 FS). The replay rows beside it put the transistors' own
+codes through the model's equations a cycle at a time and read the largest x1 and x2
+difference. They miss, because the model's x1 steps are 3 to 4 % larger than the transistors'
+at the instant that the next stages sample x1, and the transistors integrate a further 1.1 mV
+(tt) to 3.7 mV (ff_hot) a cycle at +0.4 FS that the block runs do not show. The power at tt is
+drawn from VDDA and the three reference pins. Beside it, VDDD draws 7.3 uW in the loop run at
+tt, which is the phase generator's input receivers and the controller's port buffers, because
+the controller's logic is co-simulated and draws no current.
+
+Each integrator step is measured from the settled state at the end of its own phase 2, and the
+step decks run only the steps that their rows read. The loss of one cycle against step size and
+sign comes from the model bench's block run (25 and 100 mV of each sign on the extracted
+block, each entry read with units 0 to 6 and with units 7 to 14), which is also what the row
+integ1_loss reads. `make loss_table` prints the longer table for the datasheet.
 
 The planted faults are each caught by their row in the same run: autozero_cap_small by
 ktc_margin, integ2_sampling_cap_small (Cs2 drawn a tenth of its size) by model_sndr_nominal,
@@ -233,12 +241,19 @@ SKY130 PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off
 each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-Run the whole modulator on transistors at the typical corner (the controller is co-simulated):
+Run the whole modulator on transistors at the typical corner and +0.4 FS (the controller is
+co-simulated), with the model beside it:
 
     make loop
+    make loop CORNER=ss_cold VIN=-0.4
 
-A run takes about 50 minutes of one core with the extracted first integrator, and the
-controller reports every eighth sample as it goes (`hoopring_ctrl: sample 8 at 1305 ns`).
+The model's block runs take about 4 minutes and the transistor loop about 52 minutes of one
+core with the extracted first integrator. The controller reports every eighth sample as it goes
+(`hoopring_ctrl: sample 8 at 1305 ns`).
+
+Print the integrators' loss tables at one corner (15 to 18 minutes of one core):
+
+    make loss_table CORNER=tt
 
 Draw the first integrator (Magic, about 3 s) and plot it:
 
@@ -270,7 +285,7 @@ co-simulation image first. You can run one bench at one corner with
 | `rtl/` | The controller (`hoopring_ctrl.sv`), its self-checking testbench, its co-simulation wrapper and its ngspice subcircuit with the kit's port buffers |
 | `model/` | The real-number model of the loop (`hoopring_model.sv`), run in Icarus around the controller's RTL |
 | `flow/` | The controller's stock OpenROAD flow on sky130_fd_sc_hd: settings, constraints and the script that prints its slack |
-| `benches/` | ngspice decks and the Python measurement scripts that sign-off runs, the model and agree benches among them |
+| `benches/` | ngspice decks and the Python measurement scripts that sign-off runs, the loop and model benches among them |
 | `signoff/` | `hoopring.toml` (the modulator), `integ1.toml` (the drawn first integrator), their locked limits, and `pending`, the list of open items |
 | `tests/` | Unit tests of the measurement code, with their input cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet and its plots, the scripts that make them, the design review and the design notes |
