@@ -152,12 +152,17 @@ def run_model(image, parameter_file, codes_file, samples, stimulus, dwa=True, no
         raise ModelError(f"unknown stimulus {stimulus[0]}")
     if os.path.exists(codes_file):
         os.remove(codes_file)
+    simulate_model(arguments)
+    return read_codes(codes_file, samples)
+
+
+def simulate_model(arguments):
+    """Run vvp on the model; an error line or a non-zero exit fails."""
     result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode != 0 or "error:" in result.stdout:
         message = [line for line in result.stdout.splitlines() if "error" in line]
         raise ModelError("the model stopped: " + (message[0] if message else
                                                   result.stderr.strip() or "no message"))
-    return read_codes(codes_file, samples)
 
 
 def read_codes(path, samples):
@@ -203,11 +208,7 @@ def model_run_states(image, parameter_file, folder, samples, vin_fs, dwa=True, r
     for path in (codes_file, states_file):
         if os.path.exists(path):
             os.remove(path)
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    if result.returncode != 0 or "error:" in result.stdout:
-        message = [line for line in result.stdout.splitlines() if "error" in line]
-        raise ModelError("the model stopped: " + (message[0] if message else
-                                                  result.stderr.strip() or "no message"))
+    simulate_model(arguments)
     return read_codes(codes_file, samples), read_states(states_file, samples)
 
 
@@ -218,26 +219,11 @@ def replay_states(parameter_file, vin_fs, codes, folder, name="replay"):
     """The model's states, one dict a cycle, when its quantizer gives `codes` from reset at
     a DC input vin_fs, DWA on and noise off."""
     image = compile_model(folder)
-    replay_file = os.path.join(folder, f"{name}_codes.txt")
-    with open(replay_file, "w") as handle:
-        handle.write("".join(f"{int(code)}\n" for code in codes))
-    codes_file = os.path.join(folder, f"{name}_out.txt")
-    states_file = os.path.join(folder, f"{name}_states.txt")
-    for path in (codes_file, states_file):
-        if os.path.exists(path):
-            os.remove(path)
-    arguments = ["vvp", "-n", image, f"+params={parameter_file}", f"+codes={codes_file}",
-                 f"+samples={len(codes)}", f"+seed={SEED}", f"+vin_fs={vin_fs:.9g}", "+dwa=1",
-                 "+noise=0", f"+replay={replay_file}", f"+states={states_file}"]
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    if result.returncode != 0 or "error:" in result.stdout:
-        message = [line for line in result.stdout.splitlines() if "error" in line]
-        raise ModelError("the model stopped: " + (message[0] if message else
-                                                  result.stderr.strip() or "no message"))
-    states = read_states(states_file, len(codes))
-    replayed = [state["code"] for state in states]
-    if replayed != [int(code) for code in codes]:
-        raise ModelError(f"{states_file} does not hold the replayed codes")
+    replayed, states = model_run_states(image, parameter_file, folder, len(codes), vin_fs,
+                                        replay=codes, label=name)
+    if [int(code) for code in replayed] != [int(code) for code in codes] \
+            or [state["code"] for state in states] != [int(code) for code in codes]:
+        raise ModelError(f"the {name} run does not hold the replayed codes")
     return states
 
 
