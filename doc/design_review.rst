@@ -86,8 +86,8 @@ finding today. A finding whose cover is not built yet says so.
        gave 0.96 mV), and its 0.5 ns maximum step read 0.15 mV high.
      - Blocks the specification
      - Each step is measured from the settled state at the end of its own phase 2, at a 0.2 ns
-       maximum step at which the figure has converged. The loss table is the loss of one cycle,
-       each entry the last of three equal steps of each sign from 10 to 215 mV.
+       maximum step at which the figure has converged. The loss of one cycle is read from the
+       settled state too, in the model bench and in ``make loss_table`` (10 to 215 mV).
      - integ1_step (``benches/step_post.py``) at every corner and temperature end, and the unit
        tests of ``tests/test_step_post.py`` on a synthetic integrator with a known error.
    * - R10
@@ -103,11 +103,11 @@ finding today. A finding whose cover is not built yet says so.
      - A loss that does not scale with the step passes integ1_step but fails 78 dB: 0.32 mV of it
        costs about 73 dB.
      - Blocks the specification
-     - integ1_step prints that part of the loss, extrapolated to a zero step from the 10 and
-       25 mV steps of each sign, and the project's own row holds it to 75 uV.
-     - Row integ1_loss at both temperature ends of every corner, and the project's own row
-       model_sndr_ends, which runs the model on block figures taken at -40 and at 85 C at every
-       corner.
+     - The model bench prints that part of the loss, taken to a zero step through the 25 and
+       100 mV steps of each sign, and the project's own row holds it to 75 uV.
+     - Row integ1_loss at both temperature ends and 27 C of every corner, and the project's own
+       row model_sndr_ends, which runs the model on block figures taken at -40 and at 85 C at
+       every corner.
    * - R12
      - The extracted integ1 is flat and renumbered, so benches that found devices by instance or
        subcircuit name found nothing there.
@@ -162,10 +162,10 @@ finding today. A finding whose cover is not built yet says so.
        0.9 mV times sign(u - v), it passes integ1_step but folds shaped noise into the band and
        leaves about 73 dB SNDR.
      - Blocks the specification
-     - integ1_step also prints the residue at steps of both signs from 10 to 215 mV, and the
-       model will take that table.
-     - integ1_step at every corner and temperature end, and the model bench, whose loss of one
-       cycle comes from 25 and 100 mV steps of each sign on the extracted block.
+     - The model takes the loss of one cycle at steps of both signs, and ``make loss_table``
+       prints it from 10 to 215 mV.
+     - The model bench at every corner and temperature end, whose loss of one cycle comes from
+       25 and 100 mV steps of each sign on the extracted block.
    * - S2
      - A SAR that never decides its last bit gives only odd codes and still passes the loop
        rows, because the 64-code mean errs by at most 0.0083 FS.

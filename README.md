@@ -30,7 +30,7 @@ V = U + (1 - z^-1)^2 Q.
 ## Results
 
 The figures below come from the `signoff run` of `make test` in a run of `.ci/run` on a clean
-clone with an empty HOME (commit 3b6ef47), at the worst corner and temperature of the row.
+clone with an empty HOME (commit 630f54e), at the worst corner and temperature of the row.
 Every transistor bench of the modulator's configuration simulates the extracted netlist of the
 drawn first integrator (capacitance only) with the schematics of the other blocks, and the
 controller drives the core through the kit's sky130_fd_sc_hd__buf_4 at transistor level. The
@@ -51,11 +51,11 @@ at each corner.
 | ktc_margin | at least 6 dB | 6.46 dB | ff_hot | extracted | met |
 | integ2_pm | at least 45 deg | 48.6 deg | ss_cold, -40 C | schematic | met |
 | startup | at most 15 us | 9.88 us | ss_cold, -40 C | extracted integ1 | met |
-| model_sndr | at least 78 dB (3 samples) | 64.0 dB | ff_hot, sample 1 (68.2 to 74.8 at ss_cold, 77.4 to 79.4 at tt) | model | missed |
-| model_dwa | at least 6 dB (3 samples) | -1.0 dB | tt, sample 3 (7.2 and 2.3 at tt, 0.2 to 3.8 at ss_cold, -0.3 to 0.6 at ff_hot) | model | missed |
-| model_sndr_86 (stretch) | at least 86 dB | 64.0 dB | ff_hot (best 79.4 at tt) | model | unmet, gates nothing |
-| model_sfdr_90 (stretch) | at least 90 dB | 68.9 dB | ff_hot (best 86.6 at tt) | model | unmet, gates nothing |
-| agreement | at most 0.005 FS | 0.0021 FS | tt, vin_fs -0.4 (0 at 0 and +0.4; triangular-window difference at most 0.0015) | model against extracted integ1 | met |
+| model_sndr | at least 78 dB (3 samples) | 65.1 dB | ff_hot, sample 2 (65.1 to 66.0 there, 76.4 to 79.2 at ss_cold, 79.6 to 80.4 at tt) | model | missed |
+| model_dwa | at least 6 dB (3 samples) | -0.07 dB | ff_hot, sample 3 (-0.07 to 0.82 there, 5.79 to 10.0 at ss_cold, 8.0 to 9.9 at tt) | model | missed |
+| model_sndr_86 (stretch) | at least 86 dB | 65.1 dB | ff_hot (best 80.4 at tt) | model | unmet, gates nothing |
+| model_sfdr_90 (stretch) | at least 90 dB | 69.8 dB | ff_hot (best 89.0 at ss_cold) | model | unmet, gates nothing |
+| agreement | at most 0.005 FS, resolved in steps of one code in 64 (0.0021 FS) | 0.0021 FS | tt, vin_fs -0.4 (0 at 0 and +0.4; triangular-window difference at most 0.0015) | model against extracted integ1 | met |
 | ctrl_bench | 0 failures | 0 | RTL in Icarus | RTL | met |
 | ctrl_reset | 0 unknown outputs | 0 | RTL in Icarus | RTL | met |
 | ctrl_setup_slow, ctrl_hold_slow | at least 0 ns | 0.505 ns, 0.591 ns | ss, 1.60 V, -40 C, 5 % derate | routed | met |
@@ -70,16 +70,18 @@ The project's own rows guard cases that the locked rows could miss:
 | loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | extracted integ1 | met |
 | loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -61.6 mV | ff_hot (-33.0 at tt, -16.6 at ss_cold) | extracted integ1 | met |
 | loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -197.3 mV | ff_hot (-100.8 at tt, -46.5 at ss_cold) | extracted integ1 | missed |
-| integ1_loss (step-independent loss of one cycle) | at most 75 uV | 255 uV | ff_hot, -40 C (104 to 156 uV at tt, 59 to 154 uV at ss_cold) | extracted | missed |
+| loop_replay_x1 (largest x1 difference, transistor codes replayed through the model a cycle at a time, cycles 33 to 96) | at most 1.0 mV | 12.2 mV | ff_hot (7.3 at tt, 3.6 at ss_cold) | model against extracted integ1 | missed |
+| loop_replay_x2 (the same for x2) | at most 1.0 mV | 4.27 mV | ss_cold (2.69 at ff_hot, 0.80 at tt) | model against extracted integ1 | missed |
+| integ1_loss (loss of one cycle that does not scale with the step, model bench's block run) | at most 75 uV | 768 uV | ff_hot, 27 C (714 to 768 uV there, 235 to 529 uV at ss_cold, 198 to 287 uV at tt) | extracted | missed |
 | integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 43.4 deg | ss_cold, 85 C | extracted | missed |
-| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | no figure at ss_cold, -40 and 27 C | 0.449 mV at ff_hot, 85 C where measured (the driver's 150 mV step arrives short at ss_cold, and the bench refuses it) | schematic, driven by the extracted integ1 | missed |
+| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | 0.449 mV | ff_hot, 85 C (0.34 mV at ss_cold, -40 C) | schematic, driven by the extracted integ1 | met |
 | integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 64.9 deg | ss_cold, 85 C | schematic | met |
 | sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | schematic | met |
 | sar_done (slowest search from the rise of phase 2) | at most 25 ns | 16.6 ns | ss_cold, -40 C | schematic | met |
-| clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | 1.30 ns (gap_23) | ff_hot, -40 C | extracted integ1 | met |
+| clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | 1.31 ns (gap_23) | ff_hot, -40 C | extracted integ1 | met |
 | clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | 0.72 ns | ff_hot, -40 C | extracted integ1 | met |
-| model_sndr_ends (model on block figures at each temperature end, no mismatch) | at least 78 dB | 62.9 dB | ff_hot, -40 C (65.1 at 85 C; 73.4 and 73.5 at ss_cold; 76.1 and 82.6 at tt) | model | missed |
-| model_sndr_nominal (model at tt, no mismatch; the model fault's row) | at least 78 dB | 82.0 dB | tt | model | met |
+| model_sndr_ends (model on block figures at each temperature end, no mismatch) | at least 78 dB | 66.5 dB | ff_hot, 85 C (66.7 at -40 C; 77.8 and 73.4 at ss_cold; 78.9 and 81.8 at tt) | model | missed |
+| model_sndr_nominal (model at tt, no mismatch; the model fault's row) | at least 78 dB | 81.5 dB | tt | model | met |
 
 Every row that is missed stands in `signoff/pending` with its reason, so the verdict is
 `SIGNOFF OPEN`, not `SIGNOFF PASS`. The first integrator's settling at ff_hot sets most of what
@@ -106,9 +108,9 @@ block, each entry read with units 0 to 6 and with units 7 to 14), which is also 
 integ1_loss reads. `make loss_table` prints the longer table for the datasheet.
 
 The planted faults are each caught by their row in the same run: autozero_cap_small by
-ktc_margin, integ2_sampling_cap_small (Cs2 drawn a tenth of its size) by model_sndr_nominal,
-dwa_wrap_off_by_one (the DWA rotation's wrap one place short) by ctrl_bench, and
-unit_plate_on_neighbour by integ1's LVS.
+ktc_margin (3.86 dB), integ2_sampling_cap_small (Cs2 drawn a tenth of its size) by
+model_sndr_nominal (77.2 dB), dwa_wrap_off_by_one (the DWA rotation's wrap one place short) by
+ctrl_bench (1897 failures), and unit_plate_on_neighbour by integ1's LVS.
 
 Two decks that are no rows give figures of the design review. `signoff run` does not run them,
 because no row uses them. The switch figures are from `signoff sim` at ss_cold on the schematic
@@ -124,33 +126,43 @@ landing with the same SAR:
 
 ## Run time
 
-On this machine (8 cores), the whole of `.ci/run` took 104.4 minutes (6266 s) on a clean
-clone with an empty HOME. The modulator's `signoff run` set it, and the first integrator's
-configuration ran beside it (14 minutes for its three extracted step runs). Three loop runs and
-three agree runs, each holding the same 96-cycle transistor loop, are the floor. Wall minutes of
-each run, beside the others:
+On this machine (8 cores), the whole of `.ci/run` took 71.3 minutes (4279 s) on a clean clone
+with an empty HOME (commit 630f54e), against the plan's 60. The modulator's spec check took
+67.7 minutes, its faults 2.5 and the unit tests 0.9. signoff gives one worker a core to the runs
+in the order of the rows, so the five loop runs start first and set the floor. They ended 57.3
+to 63.5 minutes in, and the short runs on the other three cores ended 4 minutes after the last
+of them. The first integrator's configuration runs beside the modulator's and took under 3
+minutes.
 
-| Bench | Runs | Minutes a run | Plan |
-|---|---|---|---|
-| loop (extracted integ1, port buffers) | 3 | 54 to 59 (time-out 90) | at most 30 |
-| agree (model block runs, then the loop) | 3 | 57 to 58 (time-out 90) | at most 32 |
-| model (block runs, then 3 model runs of 65,536 samples) | 16 | 2.5 to 3.5 wall, 151 to 204 s of one core | at most 3 |
-| integ1_step (extracted) | 9 | 12 to 17 | at most 2 |
-| integ1_step (`signoff/integ1.toml`) | 3 | 14 for the three | 15 for the whole configuration |
-| integ2_step (its driver extracted) | 9 | 12 to 14 | at most 2 |
-| sar_levels | 9 | 2.6 to 4.1 | at most 4 |
-| startup | 9 | 3.3 to 4.2 | 1.8 |
-| integ1_loop, integ2_loop | 9 each | 0.7 to 1.4, 0.2 to 0.6 | at most 2 |
-| clkgen | 9 | up to 2.4 | at most 1 |
-| ctrl_flow (stock flow on 2 cores, two timing runs) | 1 | 8.5 | 6 with ctrl_tb |
-| ctrl_tb, integ1_offset, ktc | 1, 30, 3 | under 0.1, 0.5 to 0.6, under 0.1 | |
-| DRC, LVS and extraction of integ1 | | 0.5, 0.1, 0.1 | |
+Each run's minutes are its wall time beside the others, one simulation a core, so they stand
+for core-minutes. For the loop, the bench's own CPU count is given too.
 
-These are wall times with up to 16 simulations on 8 cores. The loop and the agree bench are
-over their plan by about twice, the step decks by six to eight times, and the model's runs at tt
-take up to 204 s of one core beside the others, against 3 minutes (signoff/pending, loop-time).
-On a 2-core machine the same CI would take well over the 120-minute limit of a run; that is an
-estimate, not a run.
+| Bench | Runs | Core-minutes a run | Core-minutes | Plan |
+|---|---|---|---|---|
+| loop (model block runs, then 96 cycles of the extracted integ1 with port buffers) | 5 | 54.6 to 60.8 CPU (3.0 to 3.2 block runs, 51.4 to 57.6 loop), 57.3 to 63.5 wall | 299 | at most 55 a run, 275 |
+| model (block runs, then three model runs of 65,536 samples) | 19 | 3.2 to 4.5 | 70 | at most 3 a run, 48 |
+| integ1_step | 9 | 1.4 to 2.0 | 15 | at most 2 a run, 42 with the next two |
+| integ1_step (`signoff/integ1.toml`) | 3 | 1.7 to 1.8 | 5 | |
+| integ2_step (its driver extracted) | 9 | 1.7 to 2.2 | 17 | |
+| startup | 9 | 3.3 to 4.1 | 34 | at most 3.5 a run, 63 with sar_levels |
+| sar_levels | 9 | 2.8 to 3.6 | 30 | |
+| integ1_offset | 30 | 0.6 to 0.9 | 22 | 0.6 a run, 18 |
+| clkgen | 9 | 1.9 to 2.4 | 19 | at most 1.2 a run, 25 with the next three |
+| integ1_loop | 9 | 0.8 to 1.2 | 10 | |
+| integ2_loop | 9 | 0.2 to 0.8 | 3 | |
+| ktc | 3 | under 0.1 | 0 | |
+| ctrl_flow (stock flow on 2 cores), ctrl_tb | 1, 1 | 7.2 wall, under 0.1 | 14 | 35 with the rest |
+| DRC, LVS and extraction of integ1, faults, unit tests | | 0.6, 0.1, 0.1; 2.5 and 0.2 wall; 0.9 | 6 | |
+| Total | | | about 535 | about 505 |
+
+The loop runs are at their plan's line or up to 6 minutes over it, the model runs take 3.2 to
+4.5 minutes against 3 (the step schedule that separates unit weights from the loss added four
+cycles, and the die deck and the charge deck of the unit weights 5 to 8 s), and clkgen takes up
+to twice its line. The step decks now run only the steps that their rows read, 1.4 to 2.2
+minutes a run against 12 to 17 before. A profile of one loop run is in the design notes: 69 %
+of its time is device evaluation, and a quarter of its time points are rejected. On a 2-core
+machine the same CI would take about 270 minutes, over the 120-minute limit of a run; that is
+an estimate, not a run.
 
 ## Layout
 
@@ -192,7 +204,7 @@ temperature and passives that the specification's ranges allow (`signoff sim` wi
 corners added to a scratch copy of the modulator's configuration, so with the extracted first
 integrator). integ1_step ran on the layout before its dead-zone resistors moved 1.9 um clear of
 a tap for DRC, and the loop-gain and integ2_step runs before the clock generator's delays grew,
-which they do not use. startup and clkgen ran on commit 7a695ec, before the controller drove the core through port buffers. sar_zero is from an earlier landing
+which they do not use. startup and clkgen ran on commit 7a695ec, before the controller drove the core through port buffers. All of them ran before the step decks were cut to their rows and the loss moved to the model bench, so the integ1_loss line is the old step decks' reading (10 and 25 mV steps with code 7 and 8), and the integ2_settling refusals came from the loss table that is gone. sar_zero is from an earlier landing
 with the same SAR.
 
 | Crossing | Process | Supply | Temp | R and C |
