@@ -58,14 +58,15 @@ def sizes_between(block, plate, far=None, named=False):
     return sizes
 
 
-def sampled_capacitors(block):
+def sampled_capacitors(block, named=False):
     """Cs1 (the MIMs on each top plate) and Cc (the MIMs from each summing node to its
-    first-stage gate), p side first, with the p-side gate net."""
+    first-stage gate), p side first, with the p-side gate net; named as sizes_between."""
     summing = summing_nodes(block, OUTPUTS)
     gates = gate_nets(block, summing, OUTPUTS)
     plates = top_plates(block, summing)
-    sampling = [sizes_between(block, plate) for plate in plates]
-    autozero = [sizes_between(block, node, gate) for node, gate in zip(summing, gates)]
+    sampling = [sizes_between(block, plate, named=named) for plate in plates]
+    autozero = [sizes_between(block, node, gate, named=named)
+                for node, gate in zip(summing, gates)]
     for label, sides in (("Cs1", sampling), ("Cc", autozero)):
         if not sides[0] or len(sides[0]) != len(sides[1]):
             raise KtcError(f"{label} has {len(sides[0])} p and {len(sides[1])} n units")
@@ -123,17 +124,13 @@ def run(header, netlist_path, folder, vdd, same_die=False):
     block = flatten(read_subcircuits(netlist_path, ("integ1",)), "integ1")
 
     # Find the sampling, auto-zero and gate capacitances
-    sampling, autozero, gate_node = sampled_capacitors(block)
+    sampling, autozero, gate_node = sampled_capacitors(block, named=True)
     stage = gate_devices(block, gate_node)
     print(f"ktc: {len(sampling[0])} Cs1 and {len(autozero[0])} Cc units a side, "
           f"{len(stage)} devices on {gate_node}", file=sys.stderr)
 
     # Simulate them at the corner
-    summing = summing_nodes(block, OUTPUTS)
-    plate = top_plates(block, summing)[0]
-    named = {"cs1": sizes_between(block, plate, named=True),
-             "cc": sizes_between(block, summing[0], gate_node, named=True)}
-    capacitors = named["cs1"] + named["cc"]
+    capacitors = sampling[0] + autozero[0]
     text = deck(header, capacitors, diode_connected(stage), vdd)
     if same_die:
         copied = {name for name, *_ in capacitors} | {name for name, *_ in stage}
@@ -160,8 +157,8 @@ def run(header, netlist_path, folder, vdd, same_die=False):
     if min(farads) <= 0 or gate <= 0:
         raise KtcError("a capacitance is not positive")
 
-    cs1 = sum(farads[:len(named["cs1"])])
-    cc = sum(farads[len(named["cs1"]):])
+    cs1 = sum(farads[:len(sampling[0])])
+    cc = sum(farads[len(sampling[0]):])
     return cs1, cc, gate
 
 
