@@ -5,7 +5,7 @@ CONFIG := signoff/hoopring.toml
 CORNER ?= tt
 VIN ?= 0.4
 
-.PHONY: all deps cosim unit loop sim signoff pending test clean layout png plots loss_table
+.PHONY: all deps cosim unit loop sim signoff pending test clean layout png plots loss_table grid crossed
 
 all: cosim
 
@@ -54,6 +54,22 @@ sim: deps cosim
 loss_table: deps
 	signoff sim --out build/loss_table_$(CORNER) $(CONFIG) loss_table --corner $(CORNER)
 	@cat build/loss_table_$(CORNER)/spec/loss_table/*/loss_table.md
+
+# Run the step and loop benches at the twelve points of the grid: tt, ss and ff at 1.62 and
+# 1.98 V and -40 and 85 C. Outside CI: 48 runs of 1 to 3 minutes, one simulation a core.
+# Narrow it with GRID_POINTS=ff_1.98V_85C,ss_1.62V_85C and GRID_BENCHES="integ1_step".
+GRID_JOBS ?= $(shell nproc)
+GRID_POINTS ?=
+GRID_BENCHES ?=
+grid: deps cosim layout
+	$(PYTHON) benches/grid.py --set grid --out build/grid -j $(GRID_JOBS) \
+	    --points "$(GRID_POINTS)" --benches "$(GRID_BENCHES)"
+
+# Run the short benches at crossings of process, supply, temperature and passives that no
+# locked corner runs. Outside CI: 49 runs of 1 to 5 minutes.
+crossed: deps cosim layout
+	$(PYTHON) benches/grid.py --set crossed --out build/crossed -j $(GRID_JOBS) \
+	    --points "$(GRID_POINTS)" --benches "$(GRID_BENCHES)"
 
 # Sign off every configuration
 # The others run beside the modulator's, whose five loop runs set the time, and their logs are
