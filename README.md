@@ -268,6 +268,17 @@ Print the integrators' loss tables at one corner (15 to 18 minutes of one core):
 
     make loss_table CORNER=tt
 
+Run the step and loop benches of both integrators at the twelve points of the grid (tt, ss and
+ff at 1.62 and 1.98 V and -40 and 85 C), or the short benches at the crossings of passives that
+no locked corner runs. Each is one simulation a core, outside CI (the grid takes about 12
+minutes of 8 cores):
+
+    make grid
+    make grid GRID_POINTS=ff_1.98V_85C,ss_1.62V_85C GRID_BENCHES=integ1_step
+    make crossed
+
+Both print their table and write it, with every figure, to `build/grid/` or `build/crossed/`.
+
 Draw the first integrator (Magic, about 3 s) and plot it:
 
     make layout
