@@ -234,10 +234,10 @@ Loss of the first integrator sets the modulator's SNDR
    the largest in-band harmonic at -74 to -81 dBc, above the harmonics that the unit mismatch
    leaves (0.05 to 0.07 % a unit), so DWA has little to remove and model_dwa misses. The cause
    is that of the open integ1_step and integ1_loss rows: the ring amplifier's settling at ff and
-   at -40 C, and the unit bottom-plate tracks under the Ci1 straps. It is not mended. Read apart
-   from the unit weights (Unit 7 in the loss table, below), the sign-following part is +-74 uV
-   at tt, 27 C, where the model now meets 78 dB, and about +-660 uV at ff_hot, where it reads 65
-   to 66 dB.
+   at -40 C, and the coupling of the unit bottom plates into the Ci1 straps. It is not mended.
+   Read apart from the unit weights (Unit 7 in the loss table, below), the sign-following part
+   is +-74 uV at tt, 27 C, where the model now meets 78 dB, and about +-660 uV at ff_hot, where
+   it reads 65 to 66 dB.
 
 Unit 7 in the loss table
    The step decks drove code 7 for rising steps and code 8 for falling ones, so only unit 7
@@ -496,15 +496,63 @@ Step-independent loss of the drawn integrator (open)
    Capacitors were deleted from the extracted netlist and the whole step deck rerun at tt 27 C.
    Without every capacitor to the phase lines (640 of them) it read 85 and 185 uV, without the
    wiring on cp/cn 96 and 189 uV, and without the cross couplings sp to x1n and sn to x1p and
-   both summing nodes to vcm 47 and 154 uV. The unit bottom-plate tracks run from the slices
-   under the top-plate straps of the columns to their left, and the metal4 straps of the Ci1
-   groups couple 0.63 to 0.66 fF into a summing node from the bottom plates of a whole slice
-   column: the p plates of column 1 and the n plates of column 0 into sp, the p plates of
-   column 2 into sn. That is a unit weight error of about +-0.47 % that follows the slice column,
-   and the step bench toggles unit 7 (column 1) between rising and falling steps. Without those
-   45 capacitors the residues read -166 and 53 uV, so they add about 213 and 95 uV, and another
-   term of the opposite sign remains that is not located yet. A shield (metal3 tied to vcm)
-   between the bottom-plate tracks and the straps would remove the first. It is not drawn yet.
+   both summing nodes to vcm 47 and 154 uV. The metal4 straps of the Ci1 groups couple 0.62 to
+   0.66 fF a unit into a summing node from the bottom plates of one slice column: the p plates
+   of column 1 and the n plates of column 0 into sp, the p plates of column 2 into sn. That is a
+   unit weight error of about +-0.47 % that follows the slice column, and the step bench toggles
+   unit 7 (column 1) between rising and falling steps. Without those 45 capacitors the residues
+   read -166 and 53 uV, so they add about 213 and 95 uV, and another term of the opposite sign
+   remains that is not located yet. A shield against the first was drawn and taken back (next
+   entry).
+
+Shield beside the Ci1 straps (tried, taken back)
+   The coupling does not come from the bottom-plate tracks under the straps. The kit's MIM cell
+   carries each bottom plate on a metal4 strip at its right (MIM cell geometry, above), and
+   that strip ran 0.86 um beside the strap of the next column over the unit's full height
+   (moving the straps 0.2 um further away alone took the coupling from 0.66 to 0.58 fF).
+   Metal3 over the tracks cannot reach under a strap, because m3.3cd (0.4 um from a plate wider
+   than 3 um) and capm.11 leave it a 0.4 um space beside the strap. A metal3 line there alone
+   took the coupling in the extracted netlist only from 0.66 to 0.60 fF a unit.
+
+   The shield that was drawn is a vcm line on metal4 between each Ci1 strap and the strip on
+   its left, with metal3 under it in that 0.4 um space, both tied to the dummy of the row at
+   the strap's free end. The straps moved 0.2 um right to make room. The Ci1 strap beside the
+   dummy centre column got a line as well, so that both summing nodes carry the same load.
+   Both DRC decks and LVS passed, and LVS still caught the planted unit fault. In the extracted
+   netlist no unit plate then couples more than 0.07 fF into sp or sn, the spread of the unit
+   weights at tt falls from 0.30 to 0.14 %, and each summing node gains about 17 fF (27 to 31
+   fF more to vcm, 5.5 fF less to vssa).
+
+   The loss grew at every corner. These are integ1_loss_fixed_uv and o1 from the model bench's
+   block runs on the extracted block, before and after the shield (``signoff sim`` of the bench
+   model at each corner, mismatch samples left out at ss_cold and ff_hot):
+
+   =========  ======  =============  =============  ==============  ==============
+   Corner     Temp    Loss before    Loss after     o1 before       o1 after
+   =========  ======  =============  =============  ==============  ==============
+   tt         -40 C   287 uV         347 uV         -141 uV         -202 uV
+   tt         27 C    227 uV         347 uV         -152 uV         -267 uV
+   tt         85 C    198 uV         351 uV         -142 uV         -305 uV
+   ss_cold    -40 C   235 uV         273 uV         -155 uV         -203 uV
+   ss_cold    27 C    430 uV         507 uV         -268 uV         -350 uV
+   ss_cold    85 C    529 uV         641 uV         -252 uV         -366 uV
+   ff_hot     -40 C   753 uV         924 uV         -98 uV          -242 uV
+   ff_hot     27 C    768 uV         982 uV         -74 uV          -271 uV
+   ff_hot     85 C    714 uV         976 uV         -66 uV          -324 uV
+   =========  ======  =============  =============  ==============  ==============
+
+   Deleting only the 45 coupling capacitors from the unshielded netlist and rerunning the model
+   bench at tt, 27 C gave 320 uV and o1 -249 uV, so the shield's own capacitance is not the
+   cause. The coupling had been cancelling part of a larger negative constant, which is still
+   not located. It comes from the drawn block, because the same bench on the schematic reads 20
+   uV and o1 +16 uV at tt, 27 C. It is not in the similar coupling of the bottom plates of
+   column 0 into the Cs1 strap of tn: deleting that from the shielded netlist flattened the
+   unit weights to 0.05 % but moved o1 only to -257 uV. The extracted integ1_step read 0.47,
+   0.58 and 1.49 mV at tt (0.57, 0.68 and 1.55 mV before) and 5.20, 7.88 and 12.19 mV at ff_hot
+   (5.10, 7.73 and 11.99 mV) at -40, 27 and 85 C. With the column pattern gone, DWA has little
+   left to shape, and model_dwa at tt fell from 8.0 to 9.9 dB over its three samples to -0.7 to
+   6.4 dB. The shield was taken back, because integ1_loss and integ1_step at ff_hot got worse.
+   It is worth drawing again once the negative constant is found.
 
 Benches
 -------

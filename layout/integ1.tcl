@@ -306,15 +306,13 @@ proc build_slice {column} {
 # Groups are named by their top plates: tp and tn hold Cs1, sp and sn Ci1.
 # A column's top plates join on a metal4 strap in the gap to its left,
 # because the kit's cell carries the bottom plate on a metal4 strip at its
-# right. Every Ci1 strap is shielded from the strip on its left by a vcm
-# line, so that both summing nodes carry the same load.
+# right.
 
 set unit_size 8.2
 set column_pitch 12.0
 set groups {tp tn sp sn sn tn dummy sp tp sp tp sn tn}
 set plate_offset 4.7
-set strap_offset -4.9
-set shield_offset -5.78
+set strap_offset -5.1
 set ring_offset 4.9
 
 proc unit_centre_y {row} {
@@ -338,26 +336,6 @@ proc dummy_unit {x y} {
     global ring_offset
     wire metal4 1.2 [expr {$x + 3.5}] $y [expr {$x + $ring_offset}] $y
     via4 [expr {$x + $ring_offset}] $y
-}
-
-# Unshielded, the strip of the column to the left couples about 0.6 fF a
-# unit from a bottom plate into the summing node on a Ci1 strap 1 um away.
-# Run a metal4 line between them and metal3 below it, and tie both to the
-# dummy of the row at the strap's free end. The metal3 fills the space from
-# 0.4 um beside the neighbour's plate (m3.3cd) to 1.34 um from this unit's
-# MIM (capm.11).
-proc shield_strap {x group} {
-    global shield_offset
-    set shield_x [expr {$x + $shield_offset}]
-    set free_row [expr {$group eq "sp" ? -1 : 5}]
-    set y [unit_centre_y $free_row]
-    set far [expr {$group eq "sp" ? [unit_centre_y 4] + 4.3 : [unit_centre_y 0] - 4.3}]
-    wire metal4 0.3 $shield_x $y $shield_x $far
-    paint_box metal3 [expr {$x - 5.82}] [expr {min($y, $far)}] [expr {$x - 5.46}] [expr {max($y, $far)}]
-
-    # Join the dummy's strip
-    via3 [expr {$x - 5.64}] $y
-    wire metal4 0.6 [expr {$x - 6.5}] $y [expr {$x - 5.64}] $y
 }
 
 proc build_array {} {
@@ -405,11 +383,6 @@ proc build_array {} {
         set from [expr {$group in {tp sp} ? [unit_centre_y 0] : [unit_centre_y 4]}]
         wire metal4 0.6 $strap_x $from $strap_x $end
         via4 $strap_x $end
-
-        # Shield a Ci1 strap from its neighbour's plates
-        if {$group in {sp sn}} {
-            shield_strap $x $group
-        }
     }
 
     # Place the dummy ring and centre column
