@@ -14,7 +14,8 @@ CONFIG = "signoff/hoopring.toml"
 PROCESSES = [("tt", "tt"), ("ss", "ss_cold"), ("ff", "ff_hot")]
 SUPPLIES = [1.62, 1.98]
 TEMPERATURES = [-40, 85]
-BENCHES = {"grid": ["integ1_step", "integ2_step", "integ1_loop", "integ2_loop"],
+BENCHES = {"grid": ["integ1_step", "integ2_step", "ringamp_op", "ringamp2_op", "integ1_loop",
+                    "integ2_loop"],
            "crossed": ["model", "startup", "integ1_step", "integ2_step", "clkgen",
                        "integ1_loop", "integ2_loop"]}
 
@@ -31,7 +32,7 @@ CROSSINGS = [
 
 # Longest runs first, so the pool ends together
 ORDER = {"model": 0, "startup": 1, "integ1_step": 2, "integ2_step": 3, "clkgen": 4,
-         "ringamp_op": 5, "integ1_loop": 6, "integ2_loop": 7}
+         "ringamp_op": 5, "ringamp2_op": 6, "integ1_loop": 7, "integ2_loop": 8}
 
 # Columns of the table: heading, bench, figure, format
 COLUMNS = [
@@ -44,7 +45,8 @@ COLUMNS = [
     ("integ2 gap (deg)", "integ2_loop", "gap", "{:.1f}"),
     ("integ2_step (mV)", "integ2_step", "err_mv", "{:.2f}"),
 ]
-PRODUCT = ("A1 k A2 gm3", "ringamp_op", "product", "{:.0f}")
+PRODUCTS = [("integ1 A1 k A2 gm3 (uS)", "ringamp_op", "product", "{:.0f}"),
+            ("integ2 A1 k A2 gm3 (uS)", "ringamp2_op", "product", "{:.0f}")]
 CROSSED_COLUMNS = [
     ("integ1_step (mV)", "integ1_step", "err_mv", "{:.2f}"),
     ("integ1_loss (uV)", "model", "integ1_loss_fixed_uv", "{:.1f}"),
@@ -217,7 +219,7 @@ def main():
     if args.j < 1:
         print("grid: -j must be at least 1", file=sys.stderr)
         return 2
-    known = CROSSED_COLUMNS if crossed else COLUMNS + [PRODUCT]
+    known = CROSSED_COLUMNS if crossed else COLUMNS + PRODUCTS
     columns = [column for column in known if column[1] in benches]
     if not columns:
         print(f"grid: no column of the {args.set} table reads {', '.join(benches)}",
