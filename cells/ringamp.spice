@@ -18,8 +18,9 @@ XP1p ap gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XCDp dp ap sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * second stage, dead-zone resistor split at its midpoint
+* The pfet runs from the local supply, so the excess of vdda drops in the bias, not in the resistor.
 XN2p bnp dp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2p bpp dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2p bpp dp vreg vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XR2pa bpp mp vssa sky130_fd_pr__res_high_po w=0.35 l=13
 XR2pb mp bnp vssa sky130_fd_pr__res_high_po w=0.35 l=13
 
@@ -39,15 +40,15 @@ XP3Lp op bpp hlp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.1218 as=0.12
 * cut the output stage off in reset
 * The integrating capacitor then keeps its charge while both gain stages auto-zero.
 XN4p fp ph2_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4p hp ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4p hp ph2 vreg vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * floor on in phase 3, and through 8 um switches in phase 1
 * The long switches weaken the floor in phase 1, where the feedback factor is near one. Without
 * the floor there the weak pair left up to 0.3 mV at tt, -40 C, which the phase-2 reset froze into x1.
 XN4Lp flp ph3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4Lp hlp ph3_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4Lp hlp ph3_b vreg vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN4Mp flp ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4Mp hlp ph1_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4Mp hlp ph1_b vreg vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * auto-zero the first stage
 XN5p gp ph2 ap vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -86,8 +87,9 @@ XP1n an gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XCDn dn an sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * second stage, dead-zone resistor split at its midpoint
+* The pfet runs from the local supply, so the excess of vdda drops in the bias, not in the resistor.
 XN2n bnn dn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2n bpn dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2n bpn dn vreg vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XR2na bpn mn vssa sky130_fd_pr__res_high_po w=0.35 l=13
 XR2nb mn bnn vssa sky130_fd_pr__res_high_po w=0.35 l=13
 
@@ -107,15 +109,15 @@ XP3Ln on bpn hln vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.1218 as=0.12
 * cut the output stage off in reset
 * The integrating capacitor then keeps its charge while both gain stages auto-zero.
 XN4n fn ph2_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4n hn ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4n hn ph2 vreg vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * floor on in phase 3, and through 8 um switches in phase 1
 * The long switches weaken the floor in phase 1, where the feedback factor is near one. Without
 * the floor there the weak pair left up to 0.3 mV at tt, -40 C, which the phase-2 reset froze into x1.
 XN4Ln fln ph3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4Ln hln ph3_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4Ln hln ph3_b vreg vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN4Mn fln ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4Mn hln ph1_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4Mn hln ph1_b vreg vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * auto-zero the first stage
 XN5n gn ph2 an vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -144,5 +146,9 @@ XCMpp cp gp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XCMpn cp gn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XCMnp cn gp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XCMnn cn gn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* local supply of the second and output stages
+* The pfet bulks stay on vdda, as in the bias's replica.
+XBI vreg vdda vssa rabias
 
 .ends ringamp
