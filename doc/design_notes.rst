@@ -506,6 +506,162 @@ Step-independent loss of the drawn integrator (open)
    term of the opposite sign remains that is not located yet. A shield (metal3 tied to vcm)
    between the bottom-plate tracks and the straps would remove the first. It is not drawn yet.
 
+Ring amplifier bias
+-------------------
+
+The bias (cells/rabias.spice) gives each ring amplifier a local supply for its second and
+output stages. A pfet pass device from vdda is regulated so that a sense stack on the local
+supply carries the current of a replica of the output stack, which a resistor feeds from vdda.
+The excess of vdda drops in the pass device, so I2 R of the dead-zone resistor stays small, and
+where vdda is too low to regulate the pass device turns fully on. The dead-zone resistor is
+still the only element between the two output gates.
+
+Views for judging the bias
+   The schematic meets integ1_step at every locked point, so a bias is judged with the drawn
+   wiring. Two views were built in scratch configurations (not committed). The first is the
+   schematic with the extracted capacitances of dp, gp, bnp, bpp and mp (both sides) added
+   inside the ring amplifier of integ1, 145 capacitors, couplings to the supplies, phase lines,
+   cp, ap, the summing nodes and the outputs included. It reads 5.94 mV on integ1_step at ff,
+   1.98 V, 85 C, where the extracted block reads 12.0 mV, and 39.1 deg on integ1_gap_pm at ss,
+   1.62 V, 85 C, against 43.4 deg. With every ring-amplifier net's wiring (240 capacitors) it
+   reads 6.05 mV and 37.0 deg. The wiring outside the amplifier (summing nodes, top plates,
+   x1p/x1n) sets the rest of the step, so this view was not used to judge. The second view is
+   the extracted netlist of the drawn integ1 itself, with the sources of the stage-2 pfets and
+   the output-stage switches (XP2, XP4, XP4L, XP4M, 10 devices) moved from vdda onto the local
+   supply of a rabias instance, whose own devices carry no wiring. With nothing moved it reads
+   the extracted block's 11.995 mV. Every figure below comes from this patched extracted view
+   unless it says otherwise.
+
+Operating point of the ring amplifier
+   ringamp_op (benches/ringamp_op.py) finds the amplifier by net, so it runs on the extracted
+   integ1 and on the schematic, and stops with an error when a stage's device is missing. It
+   takes the gains from the auto-zeroed state (phase 2 with the integrator reset) and the output
+   stage from the settled gap and phase 3, with every capacitor held at its phase-2 charge as in
+   integ1_loop. Each figure is printed for the p and the n side (p_a1, n_a1 and so on), and
+   product is the worse side's.
+
+   ============== ===============================================================
+   Figure         Definition
+   ============== ===============================================================
+   a1, a2         (gm_n + gm_p)/(gds_n + gds_p) of the first and second stage
+   k              XCD against XCD, the wiring on dp and the stage-2 gate capacitance
+   i2r_mv         bpp - bnp at the auto-zeroed state
+   supply_v       source of the stage-2 pfet (vdda without a local supply)
+   gap_rest_na    output nfet current in the gap, weak pair alone
+   phase3_rest_na output nfet current in phase 3, weak and floor pairs
+   phase3_gm3_us  sum of the output devices' gm in phase 3 (uS)
+   product        a1 k a2 phase3_gm3_us (uS), the worse side
+   ============== ===============================================================
+
+   On the extracted block at ff, 1.98 V, 85 C it reads a1 15.86, k 0.499, a2 4.14, I2 R 822 mV,
+   173.8 nA in the gap and 1305 nA in phase 3, and a product of 830 uS. At ss, 1.62 V it reads
+   3397 uS at -40 C and 3210 uS at 85 C.
+
+Local supply from a native follower (not kept)
+   A native nfet (nfet_03v3_nvt, 20/0.5 um) followed a replica of the output stack fed by
+   300 kohm from vdda, with 2 pF of decoupling. The native threshold is about +0.1 V at ss,
+   -40 C, so the supply sat at 1.49 V under a 1.62 V vdda, and integ1_step read 17.6 mV there.
+   At ff, 1.98 V, 85 C it read 10.1 mV, and integ1_gap_pm 45.3 deg at ss, 1.62 V, 85 C.
+   A diode-connected native replica sits in triode (its Vgs is near zero) and tracked nothing.
+   A pfet pass device replaced the follower.
+
+Local supply against the step at ff, 1.98 V, 85 C (open)
+   With an ideal local supply the ff step reads 31.7 mV at 1.35 V, 16.4 mV at 1.5 V and 11.1 mV
+   at 1.65 V (12.0 mV at 1.98 V). The product rises as the supply falls (1363, 1329 and 1181 uS,
+   against 830), because a2 recovers from 4.1 to 12.6, but the phase-3 rest current falls from
+   1305 to 579 nA and the output's pull-up with it, and the step is large-signal. The regulated
+   supply gives 9.3 to 9.5 mV at 1.75 to 1.8 V. The step needs a stronger phase-3 output stage
+   there, which the margins at ss cannot take (Wider floor pair).
+
+Set point of the local supply
+   With an ideal local supply at ss, 1.62 V, 85 C, integ1_step read 0.25 mV at 1.56 V and
+   0.27 mV at 1.58 V, and integ1_gap_pm 46.6 and 45.4 deg (43.4 at vdda, 50.1 at 1.5 V), so both
+   rows hold there from 1.56 to 1.58 V at least (the step at 1.5 V was not run). A replica of 0.3 um devices put the
+   supply at 1.49 to 1.51 V at 85 C and 1.62 V (integ1_step 3.09 mV at ss, 7.25 mV at tt and
+   16.9 mV at ff, 1.62 V, 85 C, against 0.57, 2.32 and 10.4 mV on the extracted block) and
+   1.81 V at ff, 1.98 V, -40 C (1.88 mV, 5.10 before). At L = 1 um the replica falls less with
+   temperature: 1.55 to 1.56 V at 85 C and 1.62 V, 1.61 V at -40 C and 1.62 V, and 1.78 to 1.89 V
+   at 1.98 V (rabias alone with a 25 uA load). That is the set point kept.
+
+Wider floor pair (not kept)
+   With the first pfet regulator (0.3 um replica, 8 um pass device, 2 pF of decoupling), the
+   floor pair three times as wide read
+   0.60 mV at ff, 1.98 V, 85 C, but 36.6 deg in phase 3 and 44.4 deg in the gap at ss, 1.62 V,
+   85 C, and 1.67 mV at ss, 1.62 V, -40 C. Twice as wide read 1.28 mV, 35.8 deg (phase 3,
+   common mode), 2.04 mV and 31.0 deg at ss, -40 C. The product a1 k a2 is about four times
+   higher at ss, 85 C than at ff, 85 C (221 against 57), so a floor current that meets the ff
+   step overdrives the ss loops. A floor at a fixed width ratio of the weak pair (R28) was not
+   tried: at -40 C the weak pair rests at 8 to 11 nA, so any ratio that holds phase 3 at cold
+   is far too strong at 85 C.
+
+Slow start of the regulator
+   With the regulator's compensation capacitor from vx to vdda, vx followed the supply ramp and
+   held the pass device off, and at ss, 1.62 V, -40 C the replica current (about 70 nA there)
+   discharged 2 pF at 35 mV/us. The start-up bench (schematic) read 48.0 against 59.5 uA at its
+   end, 7 us after the ramp. The capacitor now goes to vssa, 0.5 pF, so the pass device is on
+   from the start and the regulator comes into regulation from above. The start-up bench
+   (schematic, both ring amplifiers with the bias) now reads 9.88 us at ss, 1.62 V, -40 C
+   against its 15 us row.
+
+Droop of the local supply at ss, 1.62 V, -40 C
+   There the regulator sits in dropout and the 8 um pass device and 2 pF of decoupling let the
+   supply dip 30 mV during slewing and end phase 3 up to 8 mV low. The auto-zero of the second
+   stage was taken 8 mV higher, and integ1_step read 0.79 mV (0.245 mV on the extracted block
+   with vdda). A 24 um pass device gave 0.41 mV, and 4 pF of decoupling beside it 0.42 mV with
+   1.7 deg more in the gap at ss, 85 C (49.0 against 47.7 deg), so both were kept. A replica
+   current twice the sense current, which lifts the set point 40 to 60 mV, gave 0.37 mV but
+   45.2 deg in the gap at ss, 85 C.
+
+Grid before and after the bias (open)
+   Each cell reads before / after: before is the extracted integ1 as drawn (with integ2's
+   schematic), after is the patched extracted view with rabias in both ring amplifiers. The
+   supply, I2 R, rest currents and product are integ1's ring amplifier, from ringamp_op. Runs
+   of signoff sim, one a point, with the bench defaults.
+
+   =============== ============== ============= ============== ============== ============== ======== ========= ========= =========== ===========
+   Point           integ1_step mV integ1_pm deg integ1 gap deg integ2_pm deg  integ2 gap deg Supply V I2 R mV   Gap nA    Phase 3 nA  Product uS 
+   =============== ============== ============= ============== ============== ============== ======== ========= ========= =========== ===========
+   tt 1.62 V -40 C 0.36 / 0.30    59.1 / 57.4   102.0 / 102.2  54.3 / 52.9    92.1 / 92.3    1.611    299 / 290 6 / 6     425 / 419   3417 / 3411
+   tt 1.62 V 85 C  2.32 / 4.32    67.7 / 62.9   70.2 / 69.4    67.3 / 62.5    81.1 / 79.3    1.547    415 / 352 143 / 112 906 / 799   2048 / 2112
+   tt 1.98 V -40 C 1.20 / 0.56    83.1 / 73.6   104.7 / 108.5  77.1 / 69.2    93.2 / 94.3    1.878    681 / 549 5 / 5     384 / 399   1840 / 2235
+   tt 1.98 V 85 C  2.57 / 1.89    84.7 / 72.9   84.5 / 79.6    82.1 / 71.9    87.6 / 83.9    1.782    739 / 534 192 / 131 1076 / 904  1314 / 1694
+   ss 1.62 V -40 C 0.24 / 0.32    52.7 / 51.5   86.3 / 86.1    48.6 / 47.8    87.6 / 87.6    1.614    197 / 192 9 / 8     312 / 306   3397 / 3367
+   ss 1.62 V 85 C  0.57 / 0.86    50.9 / 51.4   43.4 / 46.2    51.7 / (a)     64.9 / (a)     1.557    320 / 270 171 / 132 769 / 660   3210 / 3055
+   ss 1.98 V -40 C 0.65 / 0.74    70.2 / 64.0   95.2 / 91.1    67.3 / 61.9    90.2 / 87.3    1.891    532 / 425 12 / 11   380 / 370   2577 / 2758
+   ss 1.98 V 85 C  0.49 / 0.39    62.2 / 58.9   55.7 / 56.0    66.8 / (a)     74.6 / (a)     1.783    618 / 425 284 / 177 1062 / 817  2538 / 2745
+   ff 1.62 V -40 C 1.35 / 1.39    69.4 / 67.3   110.4 / 111.0  64.1 / 62.1    94.7 / 94.9    1.608    398 / 386 5 / 5     554 / 547   2786 / 2812
+   ff 1.62 V 85 C  10.37 / 13.09  84.7 / 77.7   90.5 / 89.1    81.8 / 76.3    89.3 / 87.6    1.539    492 / 421 136 / 104 1135 / 1010 1216 / 1278
+   ff 1.98 V -40 C 5.10 / 2.68    93.6 / 83.8   105.2 / 110.5  85.5 / 77.4    94.3 / 95.3    1.866    800 / 652 3 / 3     455 / 474   1187 / 1594
+   ff 1.98 V 85 C  11.99 / 9.52   93.1 / 85.1   93.9 / 92.3    88.4 / 82.0    91.4 / 89.1    1.798    822 / 636 174 / 120 1305 / 1124 830 / 1010 
+   =============== ============== ============= ============== ============== ============== ======== ========= ========= =========== ===========
+
+   (a) integ2_loop printed no usable margin at ss, 85 C after the change: its loop gain shows
+   a resonance from 4 MHz up and crossings in the GHz. The bench holds every MIM capacitor that
+   it reaches from the amplifier's gates, and so holds the bias's two capacitors as well. The
+   same phase-3 differential deck with those two holds deleted reads a clean loop with its
+   crossover near 60 MHz and about 63 deg, and integ2_step reads 0.167 mV there (0.176 mV
+   before), so the figure is the bench's and not the amplifier's. MOS gate capacitors in place
+   of the two MIMs are not held, but the AC sweep returned the same resonance with them, while
+   ideal capacitors of the same values gave the clean loop; they were not kept.
+
+   The bias meets integ1_gap_pm at ss, 1.62 V, 85 C (46.2 deg, the row is 45 deg and the goal
+   50) and improves integ1_step at every 1.98 V point, but it misses the step at ff, 1.98 V,
+   85 C (9.52 mV), and at 85 C and 1.62 V it takes the step from 2.32 to 4.32 mV at tt and from
+   10.4 to 13.1 mV at ff, because the supply sits 0.07 to 0.08 V under vdda there. Every margin
+   of integ1 stays above 45 deg; integ1_pm falls by up to 12 deg at 1.98 V, where the second
+   stage has its gain back. integ2_pm at ss, 1.62 V, -40 C falls from 48.6 to 47.8 deg
+   (phase 3, common mode), under the 50 deg goal before and after. integ2 runs at the same set
+   point as integ1 (R31 open).
+
+   At the locked points that the grid leaves out, integ1_step reads 0.51, 0.40 and 1.83 mV at
+   tt, 1.8 V, -40, 27 and 85 C (0.69 mV at 27 C and 1.55 mV at 85 C before, the pending list's
+   figures from the extracted block). The model bench's block run at ff, 1.98 V, 85 C reads the
+   zero-step loss as -712.5 and +616.6 uV for the two signs (-714.3 and +588.0 uV before), so the
+   part that follows the sign stays near 660 uV against the 50 uV goal. integ1's ring amplifier
+   draws 320 uW at tt, 1.8 V, 27 C in the step deck against 331 uW before, because its second
+   stage runs from 1.71 V; rabias itself draws about 1.2 uA. The loop bench's power row was not
+   run.
+
 Benches
 -------
 
