@@ -574,25 +574,24 @@ Local supply against the step at ff, 1.98 V, 85 C (open)
    there, which the margins at ss cannot take (Wider floor pair).
 
 Set point of the local supply
-   With an ideal local supply at ss, 1.62 V, 85 C, integ1_step read 0.25 mV at 1.56 V and
-   0.27 mV at 1.58 V, and integ1_gap_pm 46.6 and 45.4 deg (43.4 at vdda, 50.1 at 1.5 V), so both
-   rows hold there from 1.56 to 1.58 V at least (the step at 1.5 V was not run). A replica of 0.3 um devices put the
-   supply at 1.49 to 1.51 V at 85 C and 1.62 V (integ1_step 3.09 mV at ss, 7.25 mV at tt and
-   16.9 mV at ff, 1.62 V, 85 C, against 0.57, 2.32 and 10.4 mV on the extracted block) and
-   1.81 V at ff, 1.98 V, -40 C (1.88 mV, 5.10 before). At L = 1 um the replica falls less with
-   temperature: 1.55 to 1.56 V at 85 C and 1.62 V, 1.61 V at -40 C and 1.62 V, and 1.78 to 1.89 V
-   at 1.98 V (rabias alone with a 25 uA load). That is the set point kept.
+   With an ideal local supply at ss, 1.62 V, 85 C, integ1_step read 0.25 mV at 1.56 V and 0.27 mV
+   at 1.58 V, and integ1_gap_pm 46.6 and 45.4 deg (43.4 at vdda, 50.1 at 1.5 V), so both rows
+   hold there from 1.56 to 1.58 V at least (the step at 1.5 V was not run). A replica of 0.3 um
+   devices put the supply at 1.49 to 1.51 V at 85 C and 1.62 V (integ1_step 3.09 mV at ss, 7.25
+   mV at tt and 16.9 mV at ff, 1.62 V, 85 C, against 0.57, 2.32 and 10.4 mV on the extracted
+   block) and 1.81 V at ff, 1.98 V, -40 C (1.88 mV, 5.10 before). At L = 1 um the replica falls
+   less with temperature: 1.55 to 1.56 V at 85 C and 1.62 V, 1.61 V at -40 C and 1.62 V, and 1.78
+   to 1.89 V at 1.98 V (rabias alone with a 25 uA load). That is the set point kept.
 
 Wider floor pair (not kept)
    With the first pfet regulator (0.3 um replica, 8 um pass device, 2 pF of decoupling), the
-   floor pair three times as wide read
-   0.60 mV at ff, 1.98 V, 85 C, but 36.6 deg in phase 3 and 44.4 deg in the gap at ss, 1.62 V,
-   85 C, and 1.67 mV at ss, 1.62 V, -40 C. Twice as wide read 1.28 mV, 35.8 deg (phase 3,
-   common mode), 2.04 mV and 31.0 deg at ss, -40 C. The product a1 k a2 is about four times
-   higher at ss, 85 C than at ff, 85 C (221 against 57), so a floor current that meets the ff
-   step overdrives the ss loops. A floor at a fixed width ratio of the weak pair (R28) was not
-   tried: at -40 C the weak pair rests at 8 to 11 nA, so any ratio that holds phase 3 at cold
-   is far too strong at 85 C.
+   floor pair three times as wide read 0.60 mV at ff, 1.98 V, 85 C, but 36.6 deg in phase 3 and
+   44.4 deg in the gap at ss, 1.62 V, 85 C, and 1.67 mV at ss, 1.62 V, -40 C. Twice as wide read
+   1.28 mV, 35.8 deg (phase 3, common mode), 2.04 mV and 31.0 deg at ss, -40 C. The product a1 k
+   a2 is about four times higher at ss, 85 C than at ff, 85 C (221 against 57), so a floor
+   current that meets the ff step overdrives the ss loops. A floor at a fixed width ratio of the
+   weak pair (design review, R28) was not tried: at -40 C the weak pair rests at 8 to 11 nA, so
+   any ratio that holds phase 3 at cold is far too strong at 85 C.
 
 Slow start of the regulator
    With the regulator's compensation capacitor from vx to vdda, vx followed the supply ramp and
@@ -635,32 +634,36 @@ Grid before and after the bias (open)
    ff 1.98 V 85 C  11.99 / 9.52   93.1 / 85.1   93.9 / 92.3    88.4 / 82.0    91.4 / 89.1    1.798    822 / 636 174 / 120 1305 / 1124 830 / 1010 
    =============== ============== ============= ============== ============== ============== ======== ========= ========= =========== ===========
 
-   (a) integ2_loop printed no usable margin at ss, 85 C after the change: its loop gain shows
-   a resonance from 4 MHz up and crossings in the GHz. The bench holds every MIM capacitor that
-   it reaches from the amplifier's gates, and so holds the bias's two capacitors as well. The
-   same phase-3 differential deck with those two holds deleted reads a clean loop with its
-   crossover near 60 MHz and about 63 deg, and integ2_step reads 0.167 mV there (0.176 mV
-   before), so the figure is the bench's and not the amplifier's. MOS gate capacitors in place
-   of the two MIMs are not held, but the AC sweep returned the same resonance with them, while
-   ideal capacitors of the same values gave the clean loop; they were not kept.
+   (a) integ2_loop printed no usable margin at ss, 85 C after the change: its loop gain shows a
+   resonance from 4 MHz up and crossings in the GHz. The bench holds every MIM capacitor that it
+   reaches from the amplifier's gates, and so holds the bias's two capacitors as well. The same
+   phase-3 differential deck with those two holds deleted reads a clean loop with its crossover
+   near 60 MHz and about 63 deg, and integ2_step reads 0.167 mV there (0.176 mV before), so the
+   figure is the bench's and not the amplifier's. MOS gate capacitors in place of the two MIMs
+   are not held, but the AC sweep returned the same resonance with them, and ideal capacitors of
+   the same values gave the clean loop. The MIMs were kept.
 
    The bias meets integ1_gap_pm at ss, 1.62 V, 85 C (46.2 deg, the row is 45 deg and the goal
    50) and improves integ1_step at every 1.98 V point, but it misses the step at ff, 1.98 V,
    85 C (9.52 mV), and at 85 C and 1.62 V it takes the step from 2.32 to 4.32 mV at tt and from
    10.4 to 13.1 mV at ff, because the supply sits 0.07 to 0.08 V under vdda there. Every margin
-   of integ1 stays above 45 deg; integ1_pm falls by up to 12 deg at 1.98 V, where the second
+   of integ1 stays above 45 deg, and integ1_pm falls by up to 12 deg at 1.98 V, where the second
    stage has its gain back. integ2_pm at ss, 1.62 V, -40 C falls from 48.6 to 47.8 deg
    (phase 3, common mode), under the 50 deg goal before and after. integ2 runs at the same set
-   point as integ1 (R31 open).
+   point as integ1 (design review, R31, open).
 
-   At the locked points that the grid leaves out, integ1_step reads 0.51, 0.40 and 1.83 mV at
-   tt, 1.8 V, -40, 27 and 85 C (0.69 mV at 27 C and 1.55 mV at 85 C before, the pending list's
+   At the locked points that the grid leaves out, integ1_step reads 0.51, 0.40 and 1.83 mV at tt,
+   1.8 V, -40, 27 and 85 C (0.69 mV at 27 C and 1.55 mV at 85 C before, the pending list's
    figures from the extracted block). The model bench's block run at ff, 1.98 V, 85 C reads the
    zero-step loss as -712.5 and +616.6 uV for the two signs (-714.3 and +588.0 uV before), so the
    part that follows the sign stays near 660 uV against the 50 uV goal. integ1's ring amplifier
    draws 320 uW at tt, 1.8 V, 27 C in the step deck against 331 uW before, because its second
-   stage runs from 1.71 V; rabias itself draws about 1.2 uA. The loop bench's power row was not
-   run.
+   stage runs from 1.71 V, and rabias itself draws about 1.2 uA. The loop bench's power row was
+   not run. integ2_step reads 0.35 mV at ss, 1.62 V, -40 C (0.34 mV before), 0.167 mV at ss, 1.62
+   V, 85 C (0.176 mV) and 0.103 mV at ff, 1.98 V, 85 C (0.449 mV). The start-up bench (schematic)
+   reads 9.85 us at tt, 1.8 V, 27 C and 9.87 us at ff, 1.98 V, 85 C. Not run: the 30 mismatch
+   samples of the replica at ss, 85 C and ff, 85 C, the whole loop, and integ2_step at the other
+   grid points.
 
 Benches
 -------
