@@ -665,6 +665,104 @@ Grid before and after the bias (open)
    samples of the replica at ss, 85 C and ff, 85 C, the whole loop, and integ2_step at the other
    grid points.
 
+Local supply regulated to the output stack's rest current (second attempt)
+   The output pair does not see the local supply. Its gates rest at the second stage's trip point
+   plus and minus I2 R/2, so a supply regulated to the voltage of an output stack leaves that
+   voltage less I2 R across the pair, and the pair's rest current still follows process, supply and
+   temperature (104 to 177 nA in the gap at 85 C with the kept bias). This candidate regulates the
+   supply to the rest current itself. It was judged on the patched extracted view described above,
+   with the candidate in both ring amplifiers (scratch, not committed). It is not kept: it holds
+   the rest current, but it is worse than the kept bias at both ff, 1.98 V
+   points.
+
+   The sense side is a replica of the second stage at its auto-zeroed state on the local supply:
+   XP2 and XN2 of the amplifier's sizes (LVT, 0.84/0.35 and 0.42/0.35 um), with their gates on the
+   midpoint of a split 2 x 0.35/13 um res_high_po, so its I2 R is the amplifier's. Ten copies of
+   the output pfet (0.6/0.3 um), gated by the replica's upper resistor end, feed the error node,
+   and an nfet of the reference sinks the reference current from it. A higher supply raises the
+   copies' current and lifts the pass device's gate, so the loop is negative. The pass device, the
+   0.5 pF on the error node and the 4 pF of decoupling are those of the kept bias. The reference is
+   a beta multiplier in weak inversion (nfets of 2/1 um and 8 x 2/1 um, 350 kohm of res_high_po, a
+   pfet mirror of 1/2 um). Its start-up path is an nfet between the two mirrors, held on by a 40 um
+   long pfet until the reference's own gate voltage takes it off. Alone on a DC load of 80 kohm
+   (schematic) it gives 220, 241 and 267 nA at ss, tt and ff, 85 C.
+
+   In the amplifier the loop's input offset balances the output pfet's and nfet's currents, so in
+   weak inversion the rest current lies near the geometric mean of the two at zero offset. A DC
+   sweep of the replica with the output drains at 0.8 V (schematic) puts the nfet's zero-offset
+   current at 1.2 to 1.6 uA at the 85 C points near their set points. There the n side moves the
+   rest current by under 8 %, so the candidate gives it no term of its own. At -40 C the pfet's
+   zero-offset current is 0.2 to 1.1 nA even at full supply, so the regulator is in dropout at
+   every cold point, and the gap's rest current there (3 to 9 nA) is set by the devices alone.
+
+   Each cell reads extracted as drawn / kept bias / candidate, from runs of signoff sim, one a
+   point. The supply, I2 R, rest currents and product are the candidate's, from ringamp_op. A dash
+   marks a run that was not made.
+
+   =============== ===================== ================== ================== ======== ======= ====== ========== ==========
+   Point           integ1_step mV        integ1_pm deg      integ1 gap deg     Supply V I2 R mV Gap nA Phase 3 nA Product uS
+   =============== ===================== ================== ================== ======== ======= ====== ========== ==========
+   ff 1.98 V 85 C  11.99 / 9.52 / 10.77  93.1 / 85.1 / 90.9 93.9 / 92.3 / 94.1 1.912    751     151.3  1237       892
+   ss 1.62 V 85 C  0.57 / 0.86 / 0.81    50.9 / 51.4 / 51.2 43.4 / 46.2 / 46.1 1.553    267     130.4  654        3045
+   tt 1.62 V 85 C  2.32 / 4.32 / 2.69    67.7 / 62.9 / 65.0 70.2 / 69.4 / 69.5 1.597    394     132.6  872        2073
+   ff 1.62 V 85 C  10.37 / 13.09 / 10.73 84.7 / 77.7 / -    90.5 / 89.1 / -    1.604    478     128.8  1110       1230
+   ss 1.62 V -40 C 0.24 / 0.32 / 0.27    52.7 / 51.5 / 52.2 86.3 / 86.1 / 86.3 1.616    194     8.6    309        3381
+   ff 1.98 V -40 C 5.10 / 2.68 / 4.76    93.6 / 83.8 / -    105.2 / 110.5 / -  1.967    784     3.1    457        1229
+   =============== ===================== ================== ================== ======== ======= ====== ========== ==========
+
+   The candidate holds the gap's rest current at 129 to 151 nA over the four 85 C points run,
+   against 104 to 132 nA with the kept bias and 136 to 174 nA without a bias at the same points. It
+   restores the 1.62 V, 85 C steps near their figures without a bias (2.69 mV at tt, 10.73 mV at
+   ff), and it keeps integ1_gap_pm at ss, 1.62 V, 85 C at 46.1 deg. At 1.98 V it leaves the supply
+   near vdda (1.91 V at ff, 85 C, 1.97 V at -40 C), so the second stage gets back less of its gain
+   (a product of 892 uS at ff, 1.98 V, 85 C against 1010 uS with the kept bias), and the ff steps
+   read 10.77 and 4.76 mV against 9.52 and 2.68 mV. integ2_pm at ss, 1.62 V, -40 C reads 48.1 deg
+   (48.6 without a bias, 47.8 with the kept bias).
+
+   On the schematic the start-up bench reads 9.88 us at ss, 1.62 V, -40 C with the candidate in
+   both amplifiers. The candidate alone at ss, -40 C leaves its zero-current state on the bench's
+   10 us ramp and on a 1 ms ramp: the start-up path turns on at a supply of 1.0 to 1.3 V and lets
+   go between 1.44 and 1.62 V, once the reference's gate nears its 0.6 V, and the pass device stays
+   fully on throughout (error node under 0.4 V).
+
+Floor at a fixed ratio of the weak pair (open)
+   The weak and the floor pairs share their gates, so one replica cannot set both. With the
+   candidate above, the floor pair of integ1's ring amplifier was replaced by a copy of the weak
+   pair (0.42/0.3 um nfets and 0.6/0.3 um pfets, K devices a side) on the same switches. The ratio
+   of the phase-3 to the gap current then stays at 3.8 to 3.9 (K = 3) and 9.3 to 9.8 (K = 10) at ss
+   and ff, 85 C, where with the LVT floor it runs from 5.0 to 147 over the six points of the table
+   above. The step at ff, 1.98 V, 85 C falls from 10.77 to 0.95 mV while the phase-3 rest current
+   there grows only from 1237 to 1483 nA. In the waveform (x1p - x1n, the second step) the slewing
+   takes about as long, and the tail after it lasts about 10 ns with the LVT floor and about 4 ns
+   with ten weak devices. The step is therefore set by the floor's drive while the tail holds its
+   gates part way on, where the 0.3 um devices carry far more than the 1.2 um LVT pair, and not by
+   its rest current. The margins at ss, 1.62 V, 85 C fall as fast. The product there is 3.4 to 4.8
+   times that at ff, 85 C (a2 15.2 against 4.6), and the held rest current does not change that
+   ratio. The larger floor's gate capacitance on bpp and bnp also costs the gap's margin, although
+   the floor is off there.
+
+   =================== ============================== =================== =================== ============================= ==============================
+   Floor               integ1_step mV, ff 1.98 V 85 C Phase 3 nA, ff / ss Product uS, ff / ss integ1_pm deg, ss 1.62 V 85 C integ1 gap deg, ss 1.62 V 85 C
+   =================== ============================== =================== =================== ============================= ==============================
+   LVT 0.42/1.2 (kept) 10.77                          1237 / 654          892 / 3045          51.2                          46.1
+   3 weak devices      5.71                           587 / 499           685 / 3279          49.8                          44.5
+   5 weak devices      2.55                           -                   -                   40.4                          42.3
+   10 weak devices     0.95                           1483 / 1219         1736 / 8040         28.1                          37.3
+   20 weak devices     0.91                           -                   -                   17.9                          29.4
+   =================== ============================== =================== =================== ============================= ==============================
+
+   No ratio meets the ff step and the ss margins together, so the LVT floor is kept. At -40 C the
+   weak pair rests at 3 to 9 nA even at full supply, so a floor at a fixed ratio would also need
+   a ratio of 35 to 150 to hold phase 3 at cold as the LVT floor does. The loss that follows the
+   step's sign at ff, 85 C and the remaining grid points were not run for the candidate.
+
+   Result: open. The supply regulated to the rest current does not meet integ1_step at ff, 1.98 V,
+   85 C (10.77 mV), tt and ff, 1.62 V, 85 C (2.69 and 10.73 mV), ss, 1.62 V, 85 C (0.81 mV against
+   the 0.5 mV goal) or ff, 1.98 V, -40 C (4.76 mV), nor 50 deg in the gap at ss, 1.62 V, 85 C (46.1
+   deg). It meets the step at ss, 1.62 V, -40 C (0.27 mV) and 50 deg in every loop of integ1_loop
+   there (52.2 deg). The ff step needs a phase-3 stage that drives harder at ff, 85 C than the ss
+   loops at 85 C can take, and holding one current does not separate the two.
+
 Benches
 -------
 
