@@ -751,6 +751,11 @@ Floor at a fixed ratio of the weak pair (open)
    20 weak devices     0.91                           -                   -                   17.9                          29.4
    =================== ============================== =================== =================== ============================= ==============================
 
+   A lower supply at ss does not give the margins back. With ten weak devices and an ideal local
+   supply at ss, 1.62 V, 85 C, integ1_loop reads 30.5 deg in phase 3 and 43.2 deg in the gap at
+   1.45 V, and 33.4 and 49.2 deg at 1.35 V, where integ1_step reads 2.46 and 4.49 mV. A set point
+   that follows the process would therefore not reconcile the two corners either.
+
    No ratio meets the ff step and the ss margins together, so the LVT floor is kept. At -40 C the
    weak pair rests at 3 to 9 nA even at full supply, so a floor at a fixed ratio would also need
    a ratio of 35 to 150 to hold phase 3 at cold as the LVT floor does. The loss that follows the
