@@ -68,15 +68,15 @@ xdut vinp vinn vrefp vrefn vcm x1p x1n ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph3 ph3_b
 * The loads run from their own supply, so vsup carries integ1 alone.
 * integ2's input branch, Cs2 and its switches as in cells/integ2.spice
 * The held source s2 stands for integ2's summing nodes at vcm. x1 meets Cs2 only in phase 1,
-* with the top plate at vcm, so it draws integ2's charge less integ2's own residue at s2.
+* with the top plates on jt, so it draws integ2's charge less integ2's own residue at s2.
 vs2 s2 0 0.9
 xcs2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xnb2p b2p ph1 x1p 0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xpb2p b2p ph1_b x1p vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnc2p b2p ph3 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xpc2p b2p ph3_b vcm vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xnt2p t2p ph1e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt2p t2p ph1e_b vcm vddl sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xnt2p t2p ph1e jt 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt2p t2p ph1e_b jt vddl sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xns2p t2p ph3 s2 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xps2p t2p ph3_b s2 vddl sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xcs2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -84,10 +84,14 @@ xnb2n b2n ph1 x1n 0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 p
 xpb2n b2n ph1_b x1n vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnc2n b2n ph3 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xpc2n b2n ph3_b vcm vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xnt2n t2n ph1e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt2n t2n ph1e_b vcm vddl sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xnt2n t2n ph1e jt 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt2n t2n ph1e_b jt vddl sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xns2n t2n ph3 s2 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xps2n t2n ph3_b s2 vddl sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xct2 jt vcm sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xpl2 jt ph1_b vcm vddl sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnj2 jt irst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpj2 jt irst_b vcm vddl sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 30 SAR units of 20.5 fF a side, bottom plates on x1 in phase 1 and at vcm in phase 2
 xspn x1p ph1 sbp 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xspp x1p ph1_b sbp vddl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

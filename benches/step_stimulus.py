@@ -165,22 +165,29 @@ def measures(cycles, node, ideal):
 
 
 def integ2_branch():
-    """integ2's input branch in kit devices: Cs2 and its six switches a side, as in
-    cells/integ2.spice, with the summing node held at vcm."""
+    """integ2's input branch in kit devices: Cs2 and its six switches a side and the shared
+    top-plate node jt, as in cells/integ2.spice, with the summing node held at vcm."""
     lines = ["* integ2's input branch, Cs2 and its switches as in cells/integ2.spice",
              "* The held source s2 stands for integ2's summing nodes at vcm. x1 meets Cs2 only in phase 1,",
-             "* with the top plate at vcm, so it draws integ2's charge less integ2's own residue at s2.",
+             "* with the top plates on jt, so it draws integ2's charge less integ2's own residue at s2.",
              f"vs2 s2 0 {fmt(VCM)}"]
     for side in "pn":
         top, bottom = f"t2{side}", f"b2{side}"
         lines.append(f"xcs2{side} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66")
-        # bottom plate to x1 in phase 1 and to vcm in phase 3, top plate to vcm in phase 1e and
+        # bottom plate to x1 in phase 1 and to vcm in phase 3, top plate to jt in phase 1e and
         # to the summing node in phase 3; nfet and pfet widths as in integ2
         for name, drain, gate, source, widths in (
                 ("b", bottom, "ph1", f"x1{side}", (3.5, 12)), ("c", bottom, "ph3", "vcm", (3.5, 12)),
-                ("t", top, "ph1e", "vcm", (4, 13)), ("s", top, "ph3", "s2", (4, 13))):
+                ("t", top, "ph1e", "jt", (4, 13)), ("s", top, "ph3", "s2", (4, 13))):
             lines.append(f"xn{name}2{side} {drain} {gate} {source} 0 {switch('nfet', widths[0], 0.15)}")
             lines.append(f"xp{name}2{side} {drain} {gate}_b {source} vddl {switch('pfet', widths[1], 0.35)}")
+
+    # shared top-plate node, its hold capacitor, DC path and reset
+    lines += ["xct2 jt vcm sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7",
+              "xpl2 jt ph1_b vcm vddl sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 "
+              "pd=1.42 ps=1.42",
+              f"xnj2 jt irst vcm 0 {switch('nfet', 1, 0.15)}",
+              f"xpj2 jt irst_b vcm vddl {switch('pfet', 2, 0.35)}"]
     return lines
 
 

@@ -139,18 +139,19 @@ def test_drawn_load_differs_only_in_the_load():
 
 
 def test_drawn_load_is_integ2s_input_branch():
-    """Cs2 and its six switches a side, as cells/integ2.spice has them, with the summing node
-    on the held source, the bulks on the loads' supply and integ2's node names renamed."""
+    """Cs2 and its six switches a side and the shared top-plate node's capacitor and switches,
+    as cells/integ2.spice has them, with the summing node on the held source, the bulks on the
+    loads' supply and integ2's node names renamed."""
+    prefixes = ("XCS", "XNB", "XPB", "XNC", "XPC", "XNT", "XPT", "XNS", "XPS", "XCT", "XPL", "XNJ",
+                "XPJ")
     with open(os.path.join(ROOT, "cells", "integ2.spice")) as handle:
-        schematic = [line.split() for line in handle if line[:3].upper() in ("XCS", "XNB", "XPB", "XNC",
-                                                                          "XPC", "XNT", "XPT", "XNS", "XPS")]
-    assert len(schematic) == 18
+        schematic = [line.split() for line in handle if line[:3].upper() in prefixes]
+    assert len(schematic) == 22
     expected = set()
     for words in schematic:
-        side = words[0][-1].lower()
         rename = {"tp": "t2p", "bp": "b2p", "tn": "t2n", "bn": "b2n", "sp": "s2", "sn": "s2",
                   "vssa": "0", "vdda": "vddl"}
-        name = words[0][:3].lower() + "2" + side
+        name = words[0][:3].lower() + "2" + words[0][3:].lower()
         expected.add(" ".join([name, *(rename.get(word, word) for word in words[1:])]))
     drawn = [line for line in step_stimulus.integ2_branch() if line.startswith("x")]
     assert set(drawn) == expected and len(drawn) == len(expected)
