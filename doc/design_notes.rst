@@ -125,12 +125,24 @@ Limit of the second integrator's step row
    e = 1.0 mV, which is the row's limit. A part that scales with the step is only a gain error
    of integ2, so the bound is conservative.
 
-Second integrator's bench with the drawn driver (open)
+Second integrator's bench with the drawn driver
    integ2_step drives integ2 from a copy of the first integrator, which is now its extracted
-   netlist. At ss_cold, -40 and 27 C the driver delivers x1 steps of 129.5 and 132.9 mV where
-   the schedule asks for 150 mV (its 100 mV steps come within 0.3 %), and step_post refuses the
-   p150 entry, so the row has no figure there. integ1_step meets at the same points, so the
-   shortfall belongs to this deck's drive of the larger steps. It is not found yet.
+   netlist. Before the step decks were cut to their rows, the driver delivered x1 levels of
+   129.5 and 132.9 mV at ss_cold, -40 and 27 C where the schedule asked for 150 mV, and
+   step_post refused the p150 entry. The schedule's deck (before the cut) was rerun at ss_cold,
+   -40 C, and the waveforms show the cause. The schedule was shared with integ1's deck, where
+   its entries are steps, while integ2's deck took them as levels of x1. The entry before the
+   150 mV block put x1 at -375 mV, so the driver had to step x1 from +100 to -375 mV and then
+   to +150 mV, steps of 475 and 525 mV. In phase 3
+   of each, the output-stage pfet of the rising side had its gate at 0 V for the whole phase
+   and the rising output slewed at about 6.4 mV/ns, about 220 mV in the 34 ns that were left.
+   x1 was still moving in the next phase 1 (-287 mV at its start and -325 mV at its end,
+   against -375 mV), and the phase-2 reset then froze what the summing nodes still held. The driver
+   integrates, so the shortfall stayed in every later level: x1 read -323 mV and then +130.9 mV,
+   and the m150 entry read -165.8 mV. integ1_step meets at the same point because its steps are
+   200 mV. The cut deck asks the driver for steps of 200 mV at most, and with the shared
+   top-plate node below it reads 0.309 mV at ss_cold, -40 C and 0.179 mV at 27 C.
+   The crossing ss, 1.62 V, -40 C with low R and C was not rerun with the old schedule.
 
 Output common mode below VCM
    In the loop at tt, x1 sat 20 mV and x2 61 mV below VCM at the end of phase 1, and at ff_hot
@@ -151,6 +163,104 @@ Joined Cs2 bottom plates (tried, not kept)
    85 C) and 44.7 degrees at tt, -40 C, and the loop bench's AC run at ff_hot, 27 C returned no
    usable crossing. The change was taken back, and loop_x2_cm stays open. Keeping it would need
    a common-mode load on the summing nodes in phase 3 that the differential loop does not see.
+
+Bottom plates on a held node (tried, not kept)
+   The two Cs2 bottom plates went in phase 3 to a shared node held only by a capacitor Cb to
+   VCM, in place of VCM. That node settles where the plates' common mode is the same in phase 3
+   as in phase 1, so Cs2 stops carrying the common mode of x1, and the summing nodes' common
+   mode sees Cs2 in series with half of Cb. In the integ2_cm deck at ff_hot, x2 read -12.6 mV
+   with Cb = 2 pF and -13.0 mV with 4 pF (still settling at the deck's end), against -185.3 mV
+   before. The lighter common-mode load on the summing nodes raised the feedback factor of the
+   phase-3 common-mode loop, as the joined plates had: integ2_pm at ss_cold, -40 C fell from
+   48.6 to 42.5 degrees (2 pF) and 44.8 degrees (4 pF). Larger output capacitors gave it back
+   (XCL 46 um with 4 pF 52.7 degrees, 50 um 57.1, 50 um with 2 pF 54.4), but XCL 50 um took
+   integ2_settling at ff_hot, 85 C from 0.47 to 3.66 mV, with a step error that follows the
+   step. It was not kept.
+
+Shared top-plate node
+   Cs2 carries into integ2's summing nodes in phase 3 the charge that its top plate took in
+   phase 1, and with each top plate sampling onto VCM that charge held the common mode of x1
+   as well as its difference. Both top plates now sample onto one node, jt, which only a 4 pF
+   capacitor (XCT) to VCM holds. jt settles where the top plates' charge is the same at the end
+   of phase 1 as at the end of phase 3, so no common-mode charge reaches the summing nodes,
+   whatever the common mode of x1. For the difference, jt lies on the axis and Cs2 samples as
+   it did. In phase 3 the bottom plates still go to VCM, so integ2's own loops are unchanged
+   (integ2_loop at ss_cold, -40 C reads 48.649 degrees, as before). x1's common mode sees Cs2
+   in series with half of XCT in phase 1, 0.8 of Cs2, so integ1's phase-1 common-mode loop
+   loses a little margin: 1.4 degrees at ss_cold, 85 C with XCT at 4 pF, and 2.6 degrees with
+   2 pF before the DC path below.
+
+   In the loop bench's operating point, jt had only switches and capacitors on it and sat at
+   0.24 V (ss_cold, 85 C), which cost 0.45 degrees in integ1's phase-1 differential loop. A
+   0.42/10 um pfet, on in phase 1, now gives jt a DC path. It moved x2 by 0.1 mV in the
+   integ2_cm deck at ff_hot.
+
+   The integ2_cm deck drives integ2 from ideal sources 61.6 mV below VCM (x1's common mode in
+   the loop at ff_hot) with a +-40 mV difference, and averages x2's common mode at the end of
+   phase 1 over cycles 20 to 39. On the design before this change it read -185.3 mV at ff_hot,
+   where the loop bench read -197.3 mV, and it settled within about 15 cycles. With the shared
+   node, x2's common mode settles more slowly and still moved by 0.1 to 0.2 mV a cycle at cycle
+   39. The top plates no longer return to VCM each cycle, which took part of x2's common mode
+   away with them, and that is the likely cause; it was not checked further. The loop bench
+   averages samples 33 to 96.
+
+   The table gives the figures before and after. integ2 is its schematic throughout; the loop,
+   integ1_loop and integ2_step runs use the extracted first integrator. The loop figures are
+   from one 96-cycle run at each corner, +0.4 FS.
+
+   ==================  ==================  ===========  ======================
+   Figure              Point               Before       Shared top-plate node
+   ==================  ==================  ===========  ======================
+   loop_x2_cm          ff_hot              -197.3 mV    -15.3 mV
+   loop_x2_cm          tt                  -100.8 mV    -6.7 mV
+   loop_x1_cm          ff_hot              -61.6 mV     -62.8 mV
+   loop_x1_cm          tt                  -33.0 mV     -33.4 mV
+   integ2_cm x2        tt                  -164.1 mV    -13.6 mV
+   integ2_cm x2        ss_cold             -150.2 mV    -8.4 mV
+   integ2_cm x2        ff_hot              -185.3 mV    -21.8 mV
+   integ2_pm           ss_cold, -40 C      48.649 deg   48.649 deg
+   integ1_pm           ss_cold, -40 C      52.748 deg   52.636 deg
+   integ1_pm           ss_cold, 85 C       50.881 deg   49.498 deg
+   integ2_settling     ss_cold, -40 C      0.342 mV     0.309 mV
+   integ2_settling     ff_hot, 85 C        0.449 mV     0.559 mV
+   ==================  ==================  ===========  ======================
+
+   integ2_settling at ff_hot, 85 C rose by 0.11 mV, and the error there follows the step: x2's
+   step is 0.54 to 0.61 % short of x1 as sampled, against 0.44 to 0.48 % before. x1 as sampled
+   by integ2 also came out 0.6 to 0.9 mV (about 1 %) smaller on the same steps, so the drawn
+   first integrator, which settles short at ff_hot, 85 C (integ1_step), delivers a different x1
+   with the lighter common-mode load. integ2's own part is the phase-1 settling below.
+
+   The model's integ2 gain (g2, from the model bench's block runs without mismatch) moved from
+   0.99515 to 0.99244 at tt, 27 C (-0.27 %), from 0.99524 to 0.99604 at ss_cold, -40 C and from
+   0.96791 to 0.95817 at ff_hot, 85 C (-1.0 %, against the aim of 0.5 %). At ff_hot, 0.42 % of
+   it is the sampling kick (x1 as sampled over x1 settled, 0.96722 to 0.96319) and 0.59 %
+   integ2's own steps. In that block run x1's common mode is VCM, and x2's common mode at the
+   end of phase 1 sits near +6 mV with the shared node against -28 mV before. integ2's ring
+   amplifier then ends phase 1, after the SAR's x2 part has sampled, with 0.98 mV on its summing
+   nodes against 0.44 mV, and the phase-2 reset freezes it into x2. The block run's integ2 deck
+   on the design before this change, with x1 11 mV above VCM, which took x2's common mode to
+   about -7 mV, moved its per-cycle losses the same way (-173 and +230 uV on the third 100 mV
+   step of each sign, against +101 and -83 uV at VCM and -393 and +371 uV with the shared
+   node). The
+   ring amplifier's phase-1 settling at ff_hot, 85 C depends on the output's common mode, and
+   that is open. The model's SNDR moved from 81.5 to 82.7 dB at tt, from 77.8 to 78.5 dB at
+   ss_cold, -40 C and from 66.5 to 66.1 dB at ff_hot, 85 C.
+
+   Over the rest of the grid, integ1_pm reads at least 59.1 degrees (tt, 1.62 V, -40 C) and
+   integ1_gap_pm at least 55.7 degrees (ss, 1.98 V, 85 C), and integ1_pm reads 48.0 degrees at
+   ss, 1.62 V, -40 C with low R and C (its phase-3 common-mode loop, as before). integ2_pm and
+   integ2_gap_pm read the same as before at the nine locked points (48.649 and 64.945 degrees
+   at worst, both ss_cold). integ2_settling reads 0.02 mV at ff, 1.62 V, 85 C, 0.059 mV at tt,
+   1.98 V, 85 C and 0.742 mV at ss, 1.62 V, -40 C with low R and C.
+
+   The ring amplifier's new bias is expected to raise its loop gain by about 1.35 times at ss,
+   1.62 V, -40 C. Scaling the bench's loop gain by 1.35 at ss_cold, -40 C (a flat scaling, not
+   a run of the new bias) gives 40.6 degrees in integ2's phase-3 common-mode loop and 44.4 in
+   its phase-1 common-mode loop, the same before and after this change, and 50.2 degrees in
+   integ1's phase-1 common-mode loop (51.7 before). integ2's phase-3 common-mode loop is the
+   lowest of its loops (48.6 degrees at ss_cold, -40 C and 39.4 at ss, 1.62 V, -40 C with low R
+   and C), and it is not mended here.
 
 SAR quantizer
 -------------
