@@ -182,7 +182,7 @@ def integ2_branch():
             lines.append(f"xn{name}2{side} {drain} {gate} {source} 0 {switch('nfet', widths[0], 0.15)}")
             lines.append(f"xp{name}2{side} {drain} {gate}_b {source} vddl {switch('pfet', widths[1], 0.35)}")
 
-    # shared top-plate node, its hold capacitor, DC path and reset
+    # add the shared top-plate node with its hold capacitor, DC path and reset
     lines += ["xct2 jt vcm sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7",
               "xpl2 jt ph1_b vcm vddl sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 "
               "pd=1.42 ps=1.42",

@@ -249,7 +249,8 @@ Shared top-plate node
 
    Over the rest of the grid, integ1_pm reads at least 59.1 degrees (tt, 1.62 V, -40 C) and
    integ1_gap_pm at least 55.7 degrees (ss, 1.98 V, 85 C), and integ1_pm reads 48.0 degrees at
-   ss, 1.62 V, -40 C with low R and C (its phase-3 common-mode loop, as before). integ2_pm and
+   ss, 1.62 V, -40 C with low R and C (its phase-3 common-mode loop, as before). The gap loop
+   does not see the change, and integ1_gap_pm at ss_cold, 85 C stays 43.418 degrees. integ2_pm and
    integ2_gap_pm read the same as before at the nine locked points (48.649 and 64.945 degrees
    at worst, both ss_cold). integ2_settling reads 0.02 mV at ff, 1.62 V, 85 C, 0.059 mV at tt,
    1.98 V, 85 C and 0.742 mV at ss, 1.62 V, -40 C with low R and C.
