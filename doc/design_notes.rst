@@ -213,8 +213,10 @@ Shared top-plate node
    ==================  ==================  ===========  ======================
    loop_x2_cm          ff_hot              -197.3 mV    -15.3 mV
    loop_x2_cm          tt                  -100.8 mV    -6.7 mV
+   loop_x2_cm          ss_cold             -46.5 mV     -0.6 mV
    loop_x1_cm          ff_hot              -61.6 mV     -62.8 mV
    loop_x1_cm          tt                  -33.0 mV     -33.4 mV
+   loop_x1_cm          ss_cold             -16.6 mV     -16.7 mV
    integ2_cm x2        tt                  -164.1 mV    -13.6 mV
    integ2_cm x2        ss_cold             -150.2 mV    -8.4 mV
    integ2_cm x2        ff_hot              -185.3 mV    -21.8 mV

@@ -140,7 +140,8 @@ finding today. A finding whose cover is not built yet says so.
        switch leaves on Cs1, and integ2 integrating the common mode of x1 through Cs2.
      - Rows loop_x1_cm and loop_x2_cm at every corner. integ2's top plates now sample onto a
        shared node held by a capacitor, so Cs2 no longer carries x1's common mode (design
-       notes, Shared top-plate node), and one loop run at ff_hot read -15.3 mV for x2.
+       notes, Shared top-plate node). One loop run at each corner read -15.3 mV (ff_hot),
+       -6.7 mV (tt) and -0.6 mV (ss_cold) for x2.
    * - R16
      - The clock generator's non-overlap was checked only outside CI, with 1.21 ns at ff_hot.
      - Costs margin
