@@ -276,7 +276,8 @@ def simulate(folder, label, deck):
                             text=True)
     with open(os.path.join(run_folder, "loop.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
+    # ngspice reports a failed operating point on stderr and still runs the AC sweep
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise LoopError(f"ngspice failed on {label}, see {label}/loop.log")
     return run_folder, result.stdout
 
@@ -300,7 +301,9 @@ def main():
         found = capacitors(flat, gates, summing)
         print(f"integ_loop: summing nodes {' '.join(summing)}, gates {' '.join(gates)}, "
               f"{len(found)} amplifier capacitors", file=sys.stderr)
-        top = [f".include {header}", f".include {netlist}"]
+        # Hold every node through 1 Pohm: nodes that only capacitors and off switches reach
+        # (integ2's jt outside phase 1) otherwise leave the operating point marginal at ss, -40 C.
+        top = [f".include {header}", ".option rshunt=1e15", f".include {netlist}"]
 
         # Find the charge that phase 2 leaves on each capacitor
         deck = [f"* {block} loop, settle"] + top \

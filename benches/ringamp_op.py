@@ -155,7 +155,9 @@ def main():
         print(f"ringamp_op: first-stage gates {' '.join(gates)}, second-stage gates "
               f"{' '.join(side['coupled'] for side in sides)}, local supply "
               f"{sides[0]['supply']}", file=sys.stderr)
-        top = [f".include {header}", f".include {netlist}"]
+        # Hold every node through 1 Pohm: nodes that only capacitors and off switches reach
+        # (integ2's jt outside phase 1) otherwise leave the operating point marginal at ss, -40 C.
+        top = [f".include {header}", ".option rshunt=1e15", f".include {netlist}"]
         found = capacitors(flat, gates, summing)
 
         # Read the auto-zeroed state and the charge it leaves on each capacitor

@@ -270,3 +270,17 @@ def test_gate_without_device_fails():
     block["lines"] = [line for line in block["lines"] if not line.startswith(("X27 ", "X28 "))]
     with pytest.raises(netlist.NetlistError, match="no MOS gate sits on xra_gn"):
         integ_loop.loop_nets(block, OUTPUTS)
+
+
+class Finished:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def test_failed_operating_point_fails(tmp_path, monkeypatch):
+    # ngspice prints the failed operating point on stderr, exits 0 and still runs the sweep
+    stderr = "Error: The operating point could not be simulated successfully.\n"
+    monkeypatch.setattr(integ_loop.subprocess, "run",
+                        lambda *a, **k: Finished(0, "No. of Data Rows : 141\n", stderr))
+    with pytest.raises(integ_loop.LoopError, match="ngspice failed on phase3_common"):
+        integ_loop.simulate(str(tmp_path), "phase3_common", ["* deck", ".end"])
