@@ -130,8 +130,9 @@ def parse_figures(bench, text):
 
 def run(bench, point, out_root, config):
     out = os.path.join(out_root, bench, point["name"])
+    # One run a point: the mismatch samples stay with the locked corners
     command = ["signoff", "sim", "--out", out, config, bench, "--corner", point["corner"],
-               "--at", f"vdd={point['vdd']}", "--at", f"temp={point['temp']}"]
+               "--at", f"vdd={point['vdd']}", "--at", f"temp={point['temp']}", "--samples", "0"]
     started = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
     minutes = (time.monotonic() - started) / 60
