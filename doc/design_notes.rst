@@ -956,6 +956,18 @@ Loops of holding sources
    path of holds already fixes its voltage, and never where a hold would tie the two sides'
    loops together.
 
+Failed operating point in the loop decks
+   With integ2's top plates sampling onto the shared node jt, the phase-3 decks of integ2_loop
+   at ss, -40 C (1.62 and 1.98 V) found no operating point: jt is reached only through
+   capacitors and off switches outside phase 1, and gmin and source stepping failed. ngspice
+   printed the error on stderr, which the bench did not read, and ran the AC sweep anyway, so
+   the grid printed margins from those decks. The bench now fails a deck whose log holds an
+   error on either stream, and every loop and operating-point deck holds each node to ground
+   through 1 Pohm (``rshunt``). Removing any one of jt's four devices also let the operating
+   point converge, and the loop gain of the failed deck agreed with the converged ones to five
+   digits at 7.9 GHz, so the failure was numerical. With the shunt the decks converge at every
+   grid point, and integ2_pm at ss, 1.62 V, -40 C reads 48.649 deg, as before the shared node.
+
 Loop run time and time reversal in the co-simulation
    With a print step of 0.2 ns the loop deck's maximum internal step was 0.2 ns, and Icarus
    reported a time reversal each time ngspice rejected the step that held a clock edge. The print

@@ -201,7 +201,12 @@ finding today. A finding whose cover is not built yet says so.
        170 nA at 85 C.
      - Blocks the specification
      - A bias that holds the ring amplifier's loop gain over process, supply and temperature.
-     - Not built yet. integ1_step and integ1_loss stand in signoff/pending.
+       Two regulated local supplies were built and judged on the drawn block's wiring, and
+       neither met the ff step with the ss margins (design notes, Ring amplifier bias), so the
+       amplifier is unchanged.
+     - ``make grid`` on the extracted integ1 at tt, ss and ff, 1.62 and 1.98 V, -40 and 85 C,
+       with its table in the README, and the rows at the locked corners. integ1_step,
+       integ1_gap_pm and integ1_loss stand in signoff/pending.
    * - R19
      - The step decks drove code 7 for rising steps and code 8 for falling ones, so unit 7's
        weight error read as a loss that follows the sign, which the model applied on every
@@ -285,24 +290,30 @@ finding today. A finding whose cover is not built yet says so.
      - The weak and the floor output pairs share their gates, so one replica cannot bias both.
      - Blocks the specification
      - The phase-3 current is a switched copy of the weak device, or the floor pair gets its own
-       replica.
-     - Not built yet.
+       replica. A copy of 3 to 20 weak devices held the ratio (3.8 to 9.8) and met the ff step
+       at 10 (0.95 mV), but left 28.1 deg at ss, 1.62 V, 85 C, so the LVT floor stays.
+     - The patched extracted view of the design notes (Floor at a fixed ratio of the weak pair).
+       Open.
    * - R29
      - Goals stated on the schematic pass today's failing design, because the wiring on dp cuts
        the coupling into stage 2 from 0.71 to 0.48.
      - Blocks the specification
      - The bias goals hold on the extracted view, or on the schematic with the extracted wiring
-       of dp, gp, bnp, bpp and mp.
-     - Not built yet.
+       of dp, gp, bnp, bpp and mp. The wired schematic read 5.94 mV where the extracted block
+       reads 12.0 mV, so candidates were judged on the extracted netlist with the bias's supply
+       patched in.
+     - ``make grid`` on the extracted integ1, and the design notes (Views for judging the bias).
    * - R30
      - A bias that sets the output gates directly leaves the dead-zone resistor inert.
      - Blocks the specification
      - A regulated local supply for stages 2 and 3, which keeps the resistor as the dead-zone
        element.
-     - Not built yet.
+     - Both attempts kept the resistor as the only element between the output gates. Neither
+       is in the design (R18).
    * - R31
      - Holding the loop gain where ff, 85 C needs it raises it most at ss, -40 C, where integ2
        has 3.65 degrees to spare.
      - Costs margin
      - integ2 gets its own set point, and its loops are in the grid.
-     - Not built yet.
+     - integ2's loops and operating point are in ``make grid`` (48.6 deg at ss, 1.62 V, -40 C).
+       No bias is in the design, so integ2 has no set point of its own yet.

@@ -198,6 +198,64 @@ devices (Cs2 and its six switches a side, the summing node held at vcm) and the 
 so that the row is judged on the extracted block alone. At tt it reads within 8 uV of the
 modulator's deck, which loads it with the schematic of integ2.
 
+## Grid
+
+`make grid` runs the step and loop benches of both integrators and the ring amplifiers'
+operating-point benches at twelve points: tt, ss and ff at 1.62 and 1.98 V and -40 and 85 C, with
+each process corner's passives (high R and C at ss, low at ff). The first integrator is its
+extracted layout everywhere, integ2 its schematic. A margin column gives the lower of the
+differential and common-mode loops in that phase, and the last two columns give A1 k A2 gm3
+of each ring amplifier (`ringamp_op`, in uS: first-stage gain, coupling into the second stage,
+second-stage gain and the output stage's gm in phase 3, the worse side).
+
+The landed design, with integ2's shared top-plate node. The table comes from `make grid` at
+commit 1a98daa (`benches/grid.py`, build/grid_after), and the integ2 loop and operating-point
+cells at ss, -40 C from runs of the same benches at cde4b5d, after the loop bench was made to
+fail on an operating point that ngspice could not find (at 1a98daa those two decks had read
+margins from a failed operating point):
+
+| Process | Supply | Temp | integ1_step (mV) | integ1 phase 3 (deg) | integ1 phase 1 (deg) | integ1 gap (deg) | integ2 phase 3 (deg) | integ2 phase 1 (deg) | integ2 gap (deg) | integ2_step (mV) | integ1 A1 k A2 gm3 (uS) | integ2 A1 k A2 gm3 (uS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 V | -40 C | 0.36 | 59.1 | 62.2 | 102.0 | 54.3 | 60.8 | 92.1 | 0.07 | 3417 | 5276 |
+| tt | 1.62 V | 85 C | 2.31 | 67.7 | 70.0 | 70.2 | 67.3 | 72.8 | 81.1 | 0.10 | 2048 | 3160 |
+| tt | 1.98 V | -40 C | 1.20 | 83.2 | 82.2 | 104.7 | 77.1 | 81.2 | 93.2 | 0.01 | 1840 | 2835 |
+| tt | 1.98 V | 85 C | 2.56 | 84.7 | 85.4 | 84.5 | 82.1 | 86.5 | 87.6 | 0.06 | 1314 | 2024 |
+| ss | 1.62 V | -40 C | 0.25 | 52.7 | 52.6 | 86.3 | 48.6 | 53.6 | 87.6 | 0.31 | 3397 | 4995 |
+| ss | 1.62 V | 85 C | 0.56 | 53.0 | 49.5 | 43.4 | 52.3 | 51.7 | 64.9 | 0.14 | 3210 | 4710 |
+| ss | 1.98 V | -40 C | 0.65 | 70.2 | 69.2 | 95.2 | 67.3 | 72.0 | 90.2 | 0.03 | 2577 | 3775 |
+| ss | 1.98 V | 85 C | 0.49 | 65.7 | 61.0 | 55.7 | 66.8 | 66.9 | 74.6 | 0.05 | 2538 | 3717 |
+| ff | 1.62 V | -40 C | 1.39 | 69.4 | 74.0 | 110.4 | 64.1 | 71.3 | 94.7 | 0.05 | 2786 | 4553 |
+| ff | 1.62 V | 85 C | 10.35 | 84.7 | 89.6 | 90.5 | 81.8 | 88.3 | 89.3 | 0.02 | 1216 | 1988 |
+| ff | 1.98 V | -40 C | 5.07 | 94.1 | 93.0 | 105.2 | 85.5 | 88.3 | 94.3 | 0.05 | 1187 | 1936 |
+| ff | 1.98 V | 85 C | 11.98 | 93.1 | 94.4 | 93.9 | 88.4 | 91.8 | 91.4 | 0.56 | 830 | 1354 |
+
+Before, at commit 8ddefdf (the last landing's design, the same benches):
+
+| Process | Supply | Temp | integ1_step (mV) | integ1 phase 3 (deg) | integ1 phase 1 (deg) | integ1 gap (deg) | integ2 phase 3 (deg) | integ2 phase 1 (deg) | integ2 gap (deg) | integ2_step (mV) | integ1 A1 k A2 gm3 (uS) | integ2 A1 k A2 gm3 (uS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 V | -40 C | 0.36 | 59.1 | 63.6 | 102.0 | 54.3 | 60.8 | 92.1 | 0.06 | 3417 | 5276 |
+| tt | 1.62 V | 85 C | 2.32 | 67.7 | 71.2 | 70.2 | 67.3 | 72.8 | 81.1 | 0.06 | 2048 | 3160 |
+| tt | 1.98 V | -40 C | 1.20 | 83.2 | 83.1 | 104.7 | 77.1 | 81.2 | 93.2 | 0.01 | 1840 | 2835 |
+| tt | 1.98 V | 85 C | 2.57 | 84.7 | 86.1 | 84.5 | 82.1 | 86.5 | 87.6 | 0.04 | 1314 | 2024 |
+| ss | 1.62 V | -40 C | 0.24 | 52.7 | 54.1 | 86.3 | 48.6 | 53.6 | 87.6 | 0.34 | 3397 | 4995 |
+| ss | 1.62 V | 85 C | 0.57 | 53.0 | 50.9 | 43.4 | 52.3 | 51.7 | 64.9 | 0.18 | 3210 | 4710 |
+| ss | 1.98 V | -40 C | 0.65 | 70.2 | 70.3 | 95.2 | 67.3 | 72.0 | 90.2 | 0.03 | 2577 | 3775 |
+| ss | 1.98 V | 85 C | 0.49 | 65.7 | 62.2 | 55.7 | 66.8 | 66.9 | 74.6 | 0.06 | 2538 | 3717 |
+| ff | 1.62 V | -40 C | 1.35 | 69.4 | 75.2 | 110.4 | 64.1 | 71.3 | 94.7 | 0.05 | 2786 | 4553 |
+| ff | 1.62 V | 85 C | 10.37 | 84.7 | 90.3 | 90.5 | 81.8 | 88.3 | 89.3 | 0.08 | 1216 | 1988 |
+| ff | 1.98 V | -40 C | 5.10 | 94.1 | 93.6 | 105.2 | 85.5 | 88.3 | 94.3 | 0.04 | 1187 | 1936 |
+| ff | 1.98 V | 85 C | 11.99 | 93.1 | 94.7 | 93.9 | 88.4 | 91.8 | 91.4 | 0.45 | 830 | 1354 |
+
+The first integrator misses its 1 mV step wherever the transistors are fast or the temperature
+is 85 C at tt (2.3 to 12.0 mV), and its gap margin at ss, 1.62 V, 85 C (43.4 deg). Two
+regulated local supplies for the ring amplifier's second and output stages were built and judged
+on the drawn block's wiring. The first took the gap margin to 46.2 deg and ff, 1.98 V, 85 C to
+9.52 mV, but took tt, 1.62 V, 85 C from 2.32 to 4.32 mV; the second held the output stage's
+rest current but read 10.77 mV at ff, 1.98 V, 85 C. A phase-3 floor at a fixed ratio of the
+weak pair met the ff step at ten weak devices (0.95 mV) but left 28.1 deg at ss, 1.62 V, 85 C.
+Neither bias is in the design, and the design notes ("Ring amplifier bias") give every figure.
+The ff step needs a phase-3 stage that drives harder than the ss loops at 85 C can take.
+
 ## Crossed corners
 
 Each block's short benches were run once outside CI at crossings of process, supply,
