@@ -48,19 +48,22 @@ COLUMNS = [
 PRODUCTS = [("integ1 A1 k A2 gm3 (uS)", "ringamp_op", "product", "{:.0f}"),
             ("integ2 A1 k A2 gm3 (uS)", "ringamp2_op", "product", "{:.0f}")]
 CROSSED_COLUMNS = [
-    ("integ1_step (mV)", "integ1_step", "err_mv", "{:.2f}"),
-    ("integ1_loss (uV)", "model", "integ1_loss_fixed_uv", "{:.1f}"),
-    ("integ1_pm (deg)", "integ1_loop", "pm_deg", "{:.1f}"),
-    ("integ1 gap (deg)", "integ1_loop", "gap_pm_deg", "{:.1f}"),
-    ("integ2_pm (deg)", "integ2_loop", "pm_deg", "{:.1f}"),
-    ("integ2 gap (deg)", "integ2_loop", "gap_pm_deg", "{:.1f}"),
-    ("integ2_step (mV)", "integ2_step", "err_mv", "{:.2f}"),
-    ("startup (us)", "startup", "settle_us", "{:.2f}"),
+    ("integ1_step (mV)", "integ1_step", "row.integ1_step", "{:.2f}"),
+    ("integ1_loss (uV)", "model", "row.integ1_loss", "{:.1f}"),
+    ("model SNDR (dB)", "model", "row.model_sndr_nominal", "{:.1f}"),
+    ("integ1_pm (deg)", "integ1_loop", "row.integ1_pm", "{:.1f}"),
+    ("integ1 gap (deg)", "integ1_loop", "row.integ1_gap_pm", "{:.1f}"),
+    ("integ2_pm (deg)", "integ2_loop", "row.integ2_pm", "{:.1f}"),
+    ("integ2 gap (deg)", "integ2_loop", "row.integ2_gap_pm", "{:.1f}"),
+    ("integ2_settling (mV)", "integ2_step", "row.integ2_settling", "{:.2f}"),
+    ("startup (us)", "startup", "row.startup", "{:.2f}"),
     ("clkgen least gap (ns)", "clkgen", "gap", "{:.2f}"),
-    ("clkgen_lead (ns)", "clkgen", "lead_ns", "{:.2f}"),
+    ("clkgen_lead (ns)", "clkgen", "row.clkgen_lead", "{:.2f}"),
 ]
 
 FIGURES = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (\S+=.*)$")
+ROW = re.compile(r"^row (\S+), (?:met|missed)[^:]*: (\S+) ")
+MORE = re.compile(r" and \d+ more$")
 
 
 class GridError(Exception):
@@ -117,15 +120,38 @@ def parse_figures(bench, text):
             if found is not None:
                 raise GridError(f"{bench} printed two runs' figures")
             found = {}
-            for item in match.group(4).split(", "):
+            # signoff prints the first figures of a long list; the rows' lines hold the rest
+            for item in MORE.sub("", match.group(4)).split(", "):
                 name, _, value = item.partition("=")
+                # A measure taken more than once prints its range, which no column reads
+                if re.fullmatch(r"\S+\.\.\S+", value):
+                    continue
                 try:
                     found[name.strip()] = float(value)
                 except ValueError:
                     raise GridError(f"{bench}: unreadable figure '{item}'") from None
     if found is None:
         raise GridError(f"{bench} printed no figures")
+    for line in text.splitlines():
+        match = ROW.match(line.strip())
+        if match:
+            try:
+                found["row." + match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise GridError(f"{bench}: unreadable row figure in '{line.strip()}'") from None
     return found
+
+
+def logged(bench, point, out_root, config):
+    """The figures of an earlier run, from the log that run wrote."""
+    path = os.path.join(out_root, bench, point["name"], "grid.log")
+    if not os.path.exists(path):
+        raise GridError(f"no log of {bench} at {point['name']} ({path})")
+    text = open(path).read()
+    try:
+        return parse_figures(bench, text), 0.0
+    except GridError as error:
+        raise GridError(f"{error} at {point['name']} (log {path})") from None
 
 
 def run(bench, point, out_root, config):
@@ -169,7 +195,7 @@ def cell(results, point, bench, figure, style):
         return style.format(lowest_margin(figures, figure))
     if figure == "gap":
         gaps = [value for name, value in figures.items()
-                if name.startswith("gap_") and name.endswith("_ns")]
+                if name.startswith("row.clkgen_gap_")]
         if not gaps:
             raise GridError(f"clkgen printed no gap among {', '.join(sorted(figures))}")
         return style.format(min(gaps))
@@ -202,6 +228,8 @@ def main():
                              "crossings of passives as well")
     parser.add_argument("--points", default="", help="points, with commas between them")
     parser.add_argument("--benches", default="", help="benches, with spaces between them")
+    parser.add_argument("--tabulate", action="store_true",
+                        help="write the table from the logs of an earlier run, running nothing")
     args = parser.parse_args()
 
     crossed = args.set == "crossed"
@@ -235,7 +263,8 @@ def main():
           f"{args.j} at a time", flush=True)
     results, failures, rows = {}, [], []
     with ThreadPoolExecutor(max_workers=args.j) as pool:
-        futures = {pool.submit(run, bench, point, args.out, config): (bench, point)
+        job = logged if args.tabulate else run
+        futures = {pool.submit(job, bench, point, args.out, config): (bench, point)
                    for bench, point in jobs}
         for future in as_completed(futures):
             bench, point = futures[future]
@@ -249,8 +278,9 @@ def main():
             results[(bench, point["name"])] = figures
             for name, value in figures.items():
                 rows.append([point["name"], bench, name, value])
-            print(f"grid: {bench} at {point['name']} done in {minutes:.1f} minutes "
-                  f"({len(results)} of {len(jobs)})", flush=True)
+            done = "read" if args.tabulate else f"done in {minutes:.1f} minutes"
+            print(f"grid: {bench} at {point['name']} {done} ({len(results)} of {len(jobs)})",
+                  flush=True)
 
     # Write the table and every figure
     try:

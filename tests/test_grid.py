@@ -90,10 +90,30 @@ def test_missed_row_keeps_its_figures(tmp_path, monkeypatch):
     text = STEP + "row integ1_step, missed on the schematic: 11.9949 mV (at most 1)\n"
     monkeypatch.setattr(grid.subprocess, "run", lambda *a, **k: Finished(1, text))
     figures, _ = grid.run("integ1_step", POINT, str(tmp_path), "signoff/hoopring.toml")
-    assert figures == {"err_mv": 11.995}
+    assert figures == {"err_mv": 11.995, "row.integ1_step": 11.9949}
 
 
 def test_crashed_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(grid.subprocess, "run", lambda *a, **k: Finished(1, STEP))
     with pytest.raises(grid.GridError, match="exited with 1"):
         grid.run("integ1_step", POINT, str(tmp_path), "signoff/hoopring.toml")
+
+
+def test_long_list_and_rows():
+    text = ("model sf temp=-40.0 vdd=1.62: sndr_db=81.608, h13_dwa_dbc=-89.48 and 93 more\n"
+            "row integ1_loss, missed on the schematic: 146.326 uV (at most 75) at sf\n"
+            "row model_sndr_nominal, met on the schematic: 81.608 dB (at least 78) at sf\n")
+    figures = grid.parse_figures("model", text)
+    assert figures == {"sndr_db": 81.608, "h13_dwa_dbc": -89.48, "row.integ1_loss": 146.326,
+                       "row.model_sndr_nominal": 81.608}
+
+
+def test_unmeasured_row_has_no_figure():
+    text = (STEP + "row integ1_step, not measured: 1 of 1 runs gave no value\n")
+    assert "row.integ1_step" not in grid.parse_figures("integ1_step", text)
+
+
+def test_ranges_are_left_out():
+    text = ("clkgen sf temp=-40.0 vdd=1.62: off_a=2.0625e-07..4.6625e-07, lead_ns=1.2968\n"
+            "row clkgen_lead, met on the schematic: 1.2968 ns (at least 0.5) at sf\n")
+    assert grid.parse_figures("clkgen", text) == {"lead_ns": 1.2968, "row.clkgen_lead": 1.2968}
