@@ -56,7 +56,8 @@ loss_table: deps
 	@cat build/loss_table_$(CORNER)/spec/loss_table/*/loss_table.md
 
 # Run the step and loop benches at the twelve points of the grid: tt, ss and ff at 1.62 and
-# 1.98 V and -40 and 85 C. Outside CI: 48 runs of 1 to 3 minutes, one simulation a core.
+# 1.98 V and -40 and 85 C, with both ring amplifiers' operating points. Outside CI: 72 runs of
+# under 3 minutes, one simulation a core.
 # Narrow it with GRID_POINTS=ff_1.98V_85C,ss_1.62V_85C and GRID_BENCHES="integ1_step".
 GRID_JOBS ?= $(shell nproc)
 GRID_POINTS ?=

@@ -208,11 +208,7 @@ differential and common-mode loops in that phase, and the last two columns give 
 of each ring amplifier (`ringamp_op`, in uS: first-stage gain, coupling into the second stage,
 second-stage gain and the output stage's gm in phase 3, the worse side).
 
-The landed design, with integ2's shared top-plate node. The table comes from `make grid` at
-commit 1a98daa (`benches/grid.py`, build/grid_after), and the integ2 loop and operating-point
-cells at ss, -40 C from runs of the same benches at cde4b5d, after the loop bench was made to
-fail on an operating point that ngspice could not find (at 1a98daa those two decks had read
-margins from a failed operating point):
+The landed design, with integ2's shared top-plate node, from `make grid` at commit 19cfc3a:
 
 | Process | Supply | Temp | integ1_step (mV) | integ1 phase 3 (deg) | integ1 phase 1 (deg) | integ1 gap (deg) | integ2 phase 3 (deg) | integ2 phase 1 (deg) | integ2 gap (deg) | integ2_step (mV) | integ1 A1 k A2 gm3 (uS) | integ2 A1 k A2 gm3 (uS) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -220,7 +216,7 @@ margins from a failed operating point):
 | tt | 1.62 V | 85 C | 2.31 | 67.7 | 70.0 | 70.2 | 67.3 | 72.8 | 81.1 | 0.10 | 2048 | 3160 |
 | tt | 1.98 V | -40 C | 1.20 | 83.2 | 82.2 | 104.7 | 77.1 | 81.2 | 93.2 | 0.01 | 1840 | 2835 |
 | tt | 1.98 V | 85 C | 2.56 | 84.7 | 85.4 | 84.5 | 82.1 | 86.5 | 87.6 | 0.06 | 1314 | 2024 |
-| ss | 1.62 V | -40 C | 0.25 | 52.7 | 52.6 | 86.3 | 48.6 | 53.6 | 87.6 | 0.31 | 3397 | 4995 |
+| ss | 1.62 V | -40 C | 0.25 | 52.8 | 52.6 | 86.3 | 48.6 | 53.6 | 87.6 | 0.31 | 3397 | 4995 |
 | ss | 1.62 V | 85 C | 0.56 | 53.0 | 49.5 | 43.4 | 52.3 | 51.7 | 64.9 | 0.14 | 3210 | 4710 |
 | ss | 1.98 V | -40 C | 0.65 | 70.2 | 69.2 | 95.2 | 67.3 | 72.0 | 90.2 | 0.03 | 2577 | 3775 |
 | ss | 1.98 V | 85 C | 0.49 | 65.7 | 61.0 | 55.7 | 66.8 | 66.9 | 74.6 | 0.05 | 2538 | 3717 |
@@ -229,7 +225,8 @@ margins from a failed operating point):
 | ff | 1.98 V | -40 C | 5.07 | 94.1 | 93.0 | 105.2 | 85.5 | 88.3 | 94.3 | 0.05 | 1187 | 1936 |
 | ff | 1.98 V | 85 C | 11.98 | 93.1 | 94.4 | 93.9 | 88.4 | 91.8 | 91.4 | 0.56 | 830 | 1354 |
 
-Before, at commit 8ddefdf (the last landing's design, the same benches):
+Before, at commit 8ddefdf (the last landing's design; the operating-point columns from the same
+bench at 19c3c31, which changes no cell):
 
 | Process | Supply | Temp | integ1_step (mV) | integ1 phase 3 (deg) | integ1 phase 1 (deg) | integ1 gap (deg) | integ2 phase 3 (deg) | integ2 phase 1 (deg) | integ2 gap (deg) | integ2_step (mV) | integ1 A1 k A2 gm3 (uS) | integ2 A1 k A2 gm3 (uS) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -246,8 +243,8 @@ Before, at commit 8ddefdf (the last landing's design, the same benches):
 | ff | 1.98 V | -40 C | 5.10 | 94.1 | 93.6 | 105.2 | 85.5 | 88.3 | 94.3 | 0.04 | 1187 | 1936 |
 | ff | 1.98 V | 85 C | 11.99 | 93.1 | 94.7 | 93.9 | 88.4 | 91.8 | 91.4 | 0.45 | 830 | 1354 |
 
-The first integrator misses its 1 mV step wherever the transistors are fast or the temperature
-is 85 C at tt (2.3 to 12.0 mV), and its gap margin at ss, 1.62 V, 85 C (43.4 deg). Two
+The first integrator misses its 1 mV step wherever the transistors are fast, and at tt at
+1.98 V or 85 C (1.2 to 12.0 mV), and its gap margin at ss, 1.62 V, 85 C (43.4 deg). Two
 regulated local supplies for the ring amplifier's second and output stages were built and judged
 on the drawn block's wiring. The first took the gap margin to 46.2 deg and ff, 1.98 V, 85 C to
 9.52 mV, but took tt, 1.62 V, 85 C from 2.32 to 4.32 mV; the second held the output stage's
@@ -258,50 +255,33 @@ The ff step needs a phase-3 stage that drives harder than the ss loops at 85 C c
 
 ## Crossed corners
 
-Each block's short benches were run once outside CI at crossings of process, supply,
-temperature and passives that the specification's ranges allow (`signoff sim` with these
-corners added to a scratch copy of the modulator's configuration, so with the extracted first
-integrator). integ1_step ran on the layout before its dead-zone resistors moved 1.9 um clear of
-a tap for DRC, and the loop-gain and integ2_step runs before the clock generator's delays grew,
-which they do not use. startup and clkgen ran on commit 7a695ec, before the controller drove the core through port buffers. All of them ran before the step decks were cut to their rows and the loss moved to the model bench, so the integ1_loss line is the old step decks' reading (10 and 25 mV steps with code 7 and 8), and the integ2_settling refusals came from the loss table that is gone. sar_zero is from an earlier landing
+`make crossed` runs the short benches once at each crossing of process, supply, temperature and
+passives that the specification's ranges allow and no locked corner runs. It adds these corners
+to the modulator's configuration in a generated file (`build/crossed/crossed.toml`), so the first
+integrator is its extracted layout and integ2 its schematic, and it runs each point without
+mismatch samples. The table comes from `make crossed` at commit cde4b5d (the landed design; the
+grid tool's parser was extended at 19cfc3a and the table written again from the same logs with
+`--tabulate`). integ1_loss and the model SNDR are the model bench's block run and nominal model
+at the crossing. sar_zero is not in the set, and its last figures are from an earlier landing
 with the same SAR.
 
-| Crossing | Process | Supply | Temp | R and C |
-|---|---|---|---|---|
-| slow and cold at high supply | ss | 1.98 V | -40 C | high |
-| fast and hot at low supply | ff | 1.62 V | 85 C | low |
-| slow transistors, fast passives | ss | 1.62 V | -40 C | low |
-| fast transistors, slow passives | ff | 1.98 V | 85 C | high |
-| fast and cold at low supply | ff | 1.62 V | -40 C | high |
-| slow n, fast p | sf | 1.62 V | -40 C | high |
-| fast n, slow p | fs | 1.62 V | -40 C | high |
+| Process | Supply | Temp | R and C | integ1_step (mV) | integ1_loss (uV) | model SNDR (dB) | integ1_pm (deg) | integ1 gap (deg) | integ2_pm (deg) | integ2 gap (deg) | integ2_settling (mV) | startup (us) | clkgen least gap (ns) | clkgen_lead (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.98 V | -40 C | high | 0.65 | 53.7 | 85.4 | 69.2 | 95.2 | 67.3 | 90.2 | 0.03 | 9.86 | 2.54 | 1.57 |
+| ff | 1.62 V | 85 C | low | 10.35 | 665.7 | 68.9 | 84.7 | 90.5 | 81.8 | 89.3 | 0.02 | 9.83 | 1.47 | 0.74 |
+| ss | 1.62 V | -40 C | low | 0.90 | 822.6 | 65.9 | 48.0 | 83.2 | 39.4 | 84.8 | 0.74 | 9.87 | 1.83 | 0.91 |
+| ff | 1.98 V | 85 C | high | 45.62 | 2148.3 | 54.5 | 94.5 | 94.2 | 91.5 | 92.1 | 17.12 | 9.87 | 2.64 | 1.60 |
+| ff | 1.62 V | -40 C | high | 9.08 | 1028.1 | 67.7 | 82.7 | 104.4 | 80.5 | 93.7 | 0.28 | 9.82 | 2.62 | 1.55 |
+| sf | 1.62 V | -40 C | high | 2.12 | 146.3 | 81.6 | 61.0 | 93.7 | 60.9 | 90.3 | 0.12 | 9.83 | 2.27 | 1.30 |
+| fs | 1.62 V | -40 C | high | 2.04 | 152.3 | 78.7 | 66.2 | 104.7 | 64.6 | 93.1 | 0.34 | 9.85 | 3.44 | 2.11 |
 
-| Row | ss, high supply | ff, low supply | ss, low R and C | ff, high R and C | ff, cold, low supply | sf | fs |
-|---|---|---|---|---|---|---|---|
-| integ1_step (at most 1.0 mV) | 0.647 | **10.31** | 0.916 | **45.55** | **9.06** | **2.16** | **2.04** |
-| integ1_loss (at most 75 uV) | **182.5** | 60.3 | **321.6** | **765.2** | **692.6** | **125.9** | **361.3** |
-| integ1_pm (at least 45 deg) | 70.2 | 84.7 | 48.0 | 94.6 | 83.7 | 62.5 | 66.2 |
-| integ1_gap_pm (at least 45 deg) | 95.2 | 90.5 | 83.2 | 94.2 | 104.4 | 93.7 | 104.7 |
-| integ2_pm (at least 45 deg) | 67.3 | 81.8 | **39.4** | 91.5 | 80.5 | 60.9 | 64.6 |
-| integ2_gap_pm (at least 45 deg) | 90.2 | 89.3 | 84.8 | 92.1 | 93.7 | 90.3 | 93.1 |
-| integ2_settling (at most 1.0 mV) | not run | not run | **no figure** | **no figure** | **no figure** | 0.118 | **no figure** |
-| startup (at most 15 us) | 9.86 | 9.83 | 9.87 | 9.87 | 9.82 | 9.83 | 9.85 |
-| clkgen, least gap (at least 1 ns) | 2.53 | 1.49 | 1.84 | 2.64 | 2.61 | 2.29 | 3.44 |
-| clkgen_lead (at least 0.5 ns) | 1.57 | 0.74 | 0.91 | 1.61 | 1.56 | 1.29 | 2.11 |
-| sar_zero code, search time | 8, 12.1 ns | 7, 9.6 ns | 7, 16.0 ns | 7, 10.9 ns | 8, 12.8 ns | 8, 14.3 ns | 8, 16.6 ns |
-
-Most crossings miss, and none is mended yet (signoff/pending, crossed-corners). The drawn
-first integrator's step falls short wherever the transistors are fast, by 45.6 mV with slow
-passives at 1.98 V and 85 C, and its step-independent loss misses at six crossings of seven.
-With slow transistors and fast passives the second integrator's phase-1 common-mode loop keeps
-39.4 degrees (it kept 45.1 before the sense switches were widened), and its step bench refuses
-its driver's steps there, because x1 as integ2 samples it at the end of phase 1 is 129.6 mV for
-a 150 mV step. With fast transistors and slow passives the driver's 10 mV step reads 0.18 mV.
-Two integ2_step runs did not finish within the bench's 15-minute limit of that run beside the
-other runs (the limit is 45 minutes now), so they give no figure either, and two more were
-stopped unfinished to free the machine for CI. The first integrator's
-phase margins hold at every crossing; at ss with low R and C they read 48.0 degrees, where
-the schematic before this landing read 41.4.
+Most crossings miss (signoff/pending, crossed-corners). The first integrator's step falls
+short wherever the transistors are fast, by 45.6 mV with slow passives at 1.98 V and 85 C, and
+its loss misses at six crossings of seven, and the nominal model misses 78 dB at four. With slow transistors and fast passives the second
+integrator's phase-3 common-mode loop keeps 39.4 deg and the model reads 65.9 dB, and with fast
+transistors and slow passives the second integrator's step reads 17.1 mV, because its driver,
+the first integrator, is 45.6 mV short there. The clock generator, start-up and the first
+integrator's margins hold at every crossing.
 
 ## Running it
 
