@@ -264,6 +264,21 @@ def worst_crossing(results):
     return margin, at
 
 
+def deck_top(header, netlist):
+    """The includes that open every loop and operating-point deck."""
+    # Hold every node through 1 Pohm: nodes that only capacitors and off switches reach
+    # (integ2's jt outside phase 1) otherwise leave the operating point marginal at ss, -40 C.
+    return [f".include {header}", ".option rshunt=1e15", f".include {netlist}"]
+
+
+def read_amplifier(netlist, block):
+    """The flattened block with its outputs, summing nodes and first-stage gates."""
+    flat = flatten(read_subcircuits(netlist, (block, "integ2", "sar")), block)
+    outputs = OUTPUTS[block]
+    summing, gates = loop_nets(flat, outputs)
+    return flat, outputs, summing, gates
+
+
 def simulate(folder, label, deck):
     """Run one deck in its own folder; an ngspice error is a failed run."""
     run_folder = os.path.join(folder, label)
@@ -294,16 +309,11 @@ def main():
         return 1
 
     try:
-        blocks = read_subcircuits(netlist, (block, "integ2", "sar"))
-        flat = flatten(blocks, block)
-        outputs = OUTPUTS[block]
-        summing, gates = loop_nets(flat, outputs)
+        flat, outputs, summing, gates = read_amplifier(netlist, block)
         found = capacitors(flat, gates, summing)
         print(f"integ_loop: summing nodes {' '.join(summing)}, gates {' '.join(gates)}, "
               f"{len(found)} amplifier capacitors", file=sys.stderr)
-        # Hold every node through 1 Pohm: nodes that only capacitors and off switches reach
-        # (integ2's jt outside phase 1) otherwise leave the operating point marginal at ss, -40 C.
-        top = [f".include {header}", ".option rshunt=1e15", f".include {netlist}"]
+        top = deck_top(header, netlist)
 
         # Find the charge that phase 2 leaves on each capacitor
         deck = [f"* {block} loop, settle"] + top \

@@ -6,10 +6,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from integ_loop import (OUTPUTS, PHASES, SETTLE, LoopError, bench, capacitors, loop_nets,
-                        open_block, settle_analysis, simulate, subcircuit)
-from netlist import (NetlistError, command_environment, coupled_gates, devices, flatten, is_mim,
-                     is_mos, read_subcircuits, spice_number)
+from integ_loop import (OUTPUTS, PHASES, SETTLE, LoopError, bench, capacitors, deck_top,
+                        loop_nets, open_block, read_amplifier, settle_analysis, simulate,
+                        subcircuit)
+from netlist import (NetlistError, command_environment, coupled_gates, devices, is_mim, is_mos,
+                     spice_number)
 
 
 class OperatingPointError(Exception):
@@ -147,17 +148,12 @@ def main():
     name = sys.argv[1]
     try:
         header, netlist, folder, vdd = command_environment()
-        blocks = read_subcircuits(netlist, (name, "integ2", "sar"))
-        flat = flatten(blocks, name)
-        outputs = OUTPUTS[name]
-        summing, gates = loop_nets(flat, outputs)
+        flat, outputs, summing, gates = read_amplifier(netlist, name)
         sides = amplifier_devices(flat, gates, outputs)
         print(f"ringamp_op: first-stage gates {' '.join(gates)}, second-stage gates "
               f"{' '.join(side['coupled'] for side in sides)}, local supply "
               f"{sides[0]['supply']}", file=sys.stderr)
-        # Hold every node through 1 Pohm: nodes that only capacitors and off switches reach
-        # (integ2's jt outside phase 1) otherwise leave the operating point marginal at ss, -40 C.
-        top = [f".include {header}", ".option rshunt=1e15", f".include {netlist}"]
+        top = deck_top(header, netlist)
         found = capacitors(flat, gates, summing)
 
         # Read the auto-zeroed state and the charge it leaves on each capacitor
