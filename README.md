@@ -30,7 +30,7 @@ V = U + (1 - z^-1)^2 Q.
 ## Results
 
 The figures below come from the `signoff run` of `make test` in a run of `.ci/run` on a clean
-clone with an empty HOME (commit 630f54e), at the worst corner and temperature of the row.
+clone with an empty HOME (commit 1a62991), at the worst corner and temperature of the row.
 Every transistor bench of the modulator's configuration simulates the extracted netlist of the
 drawn first integrator (capacitance only) with the schematics of the other blocks, and the
 controller drives the core through the kit's sky130_fd_sc_hd__buf_4 at transistor level. The
@@ -44,17 +44,17 @@ at each corner.
 | loop_typ | at most 0.015 FS | 0.0000 FS | tt | extracted integ1 | met |
 | loop_corners | at most 0.015 FS | 0.0063 FS | ff_hot (0.0021 at ss_cold) | extracted integ1 | met |
 | power | at most 1.0 mW | 0.825 mW | tt | extracted integ1 | met |
-| integ1_step | at most 1.0 mV | 11.99 mV | ff_hot, 85 C (5.10 and 7.73 mV at -40 and 27 C, 1.55 mV at tt, 85 C) | extracted | missed |
-| integ1_step (drawn block alone, `signoff/integ1.toml`) | at most 1.0 mV | 12.00 mV | ff_hot (0.69 mV at tt, 0.25 mV at ss_cold) | extracted | missed |
-| integ1_pm | at least 45 deg | 50.9 deg | ss_cold, 85 C | extracted | met |
+| integ1_step | at most 1.0 mV | 11.98 mV | ff_hot, 85 C (5.07 and 7.73 mV at -40 and 27 C, 1.54 mV at tt, 85 C) | extracted | missed |
+| integ1_step (drawn block alone, `signoff/integ1.toml`) | at most 1.0 mV | 11.96 mV | ff_hot (0.69 mV at tt, 0.24 mV at ss_cold) | extracted | missed |
+| integ1_pm | at least 45 deg | 49.5 deg | ss_cold, 85 C | extracted | met |
 | integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.52 to +0.36 mV | tt | extracted | met |
 | ktc_margin | at least 6 dB | 6.46 dB | ff_hot | extracted | met |
 | integ2_pm | at least 45 deg | 48.6 deg | ss_cold, -40 C | schematic | met |
 | startup | at most 15 us | 9.88 us | ss_cold, -40 C | extracted integ1 | met |
-| model_sndr | at least 78 dB (3 samples) | 65.1 dB | ff_hot, sample 2 (65.1 to 66.0 there, 76.4 to 79.2 at ss_cold, 79.6 to 80.4 at tt) | model | missed |
-| model_dwa | at least 6 dB (3 samples) | -0.07 dB | ff_hot, sample 3 (-0.07 to 0.82 there, 5.79 to 10.0 at ss_cold, 8.0 to 9.9 at tt) | model | missed |
-| model_sndr_86 (stretch) | at least 86 dB | 65.1 dB | ff_hot (best 80.4 at tt) | model | unmet, gates nothing |
-| model_sfdr_90 (stretch) | at least 90 dB | 69.8 dB | ff_hot (best 89.0 at ss_cold) | model | unmet, gates nothing |
+| model_sndr | at least 78 dB (3 samples) | 65.7 dB | ff_hot, sample 1 (65.7 to 66.1 there, 75.7 to 77.2 at ss_cold, 80.7 to 81.7 at tt) | model | missed |
+| model_dwa | at least 6 dB (3 samples) | -0.53 dB | ff_hot, sample 1 (-0.53 to 0.78 there, 6.01 to 7.54 at ss_cold, 10.4 to 10.8 at tt) | model | missed |
+| model_sndr_86 (stretch) | at least 86 dB | 65.7 dB | ff_hot (best 81.7 at tt) | model | unmet, gates nothing |
+| model_sfdr_90 (stretch) | at least 90 dB | 70.8 dB | ff_hot (best 89.8) | model | unmet, gates nothing |
 | agreement | at most 0.005 FS, resolved in steps of one code in 64 (0.0021 FS) | 0.0021 FS | tt, vin_fs -0.4 (0 at 0 and +0.4; triangular-window difference at most 0.0015) | model against extracted integ1 | met |
 | ctrl_bench | 0 failures | 0 | RTL in Icarus | RTL | met |
 | ctrl_reset | 0 unknown outputs | 0 | RTL in Icarus | RTL | met |
@@ -68,27 +68,28 @@ The project's own rows guard cases that the locked rows could miss:
 |---|---|---|---|---|---|
 | loop_unfinished (SAR searches not finished at capture) | 0 | 0 | every corner | extracted integ1 | met |
 | loop_quantizer (loop codes that differ from u + 2 x1 + x2 away from a threshold) | 0 | 0 | every corner | extracted integ1 | met |
-| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -61.6 mV | ff_hot (-33.0 at tt, -16.6 at ss_cold) | extracted integ1 | met |
-| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -197.3 mV | ff_hot (-100.8 at tt, -46.5 at ss_cold) | extracted integ1 | missed |
-| loop_replay_x1 (largest x1 difference, transistor codes replayed through the model a cycle at a time, cycles 33 to 96) | at most 1.0 mV | 12.2 mV | ff_hot (7.3 at tt, 3.6 at ss_cold) | model against extracted integ1 | missed |
-| loop_replay_x2 (the same for x2) | at most 1.0 mV | 4.27 mV | ss_cold (2.69 at ff_hot, 0.80 at tt) | model against extracted integ1 | missed |
-| integ1_loss (loss of one cycle that does not scale with the step, model bench's block run) | at most 75 uV | 768 uV | ff_hot, 27 C (714 to 768 uV there, 235 to 529 uV at ss_cold, 198 to 287 uV at tt) | extracted | missed |
+| loop_x1_cm (x1 common mode less VCM, 1 ns after the end of phase 1) | within +-100 mV | -62.8 mV | ff_hot (-33.4 at tt, -16.7 at ss_cold) | extracted integ1 | met |
+| loop_x2_cm (x2 common mode less VCM, the same instant) | within +-100 mV | -15.3 mV | ff_hot (-6.7 at tt, -0.6 at ss_cold) | extracted integ1 | met |
+| loop_replay_x1 (largest x1 difference, transistor codes replayed through the model a cycle at a time, cycles 33 to 96) | at most 1.0 mV | 12.8 mV | ff_hot (7.8 at tt, 3.3 at ss_cold) | model against extracted integ1 | missed |
+| loop_replay_x2 (the same for x2) | at most 1.0 mV | 2.96 mV | ff_hot (2.66 at ss_cold, 0.82 at tt) | model against extracted integ1 | missed |
+| integ1_loss (loss of one cycle that does not scale with the step, model bench's block run) | at most 75 uV | 750 uV | ff_hot, 85 C (414 to 750 uV there, 204 to 544 uV at ss_cold, 201 to 257 uV at tt) | extracted | missed |
 | integ1_gap_pm (first integrator, non-overlap gap) | at least 45 deg | 43.4 deg | ss_cold, 85 C | extracted | missed |
-| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | 0.449 mV | ff_hot, 85 C (0.34 mV at ss_cold, -40 C) | schematic, driven by the extracted integ1 | met |
+| integ2_settling (second integrator, 100 mV steps of both signs) | at most 1.0 mV | 0.559 mV | ff_hot, 85 C | schematic, driven by the extracted integ1 | met |
 | integ2_gap_pm (second integrator, non-overlap gap) | at least 45 deg | 64.9 deg | ss_cold, 85 C | schematic | met |
 | sar_code_errors (SAR alone, a quarter step either side of all 15 thresholds) | 0 | 0 | every corner and temperature | schematic | met |
 | sar_done (slowest search from the rise of phase 2) | at most 25 ns | 16.6 ns | ss_cold, -40 C | schematic | met |
 | clkgen_gap_31, _12, _23, _reset (non-overlap in the core) | at least 1 ns | 1.31 ns (gap_23) | ff_hot, -40 C | extracted integ1 | met |
 | clkgen_lead (phase 1e off ahead of phase 1) | at least 0.5 ns | 0.72 ns | ff_hot, -40 C | extracted integ1 | met |
-| model_sndr_ends (model on block figures at each temperature end, no mismatch) | at least 78 dB | 66.5 dB | ff_hot, 85 C (66.7 at -40 C; 77.8 and 73.4 at ss_cold; 78.9 and 81.8 at tt) | model | missed |
-| model_sndr_nominal (model at tt, no mismatch; the model fault's row) | at least 78 dB | 81.5 dB | tt | model | met |
+| model_sndr_ends (model on block figures at each temperature end, no mismatch) | at least 78 dB | 66.1 dB | ff_hot, 85 C (72.5 at -40 C; 78.5 and 73.0 at ss_cold; 80.0 and 81.7 at tt) | model | missed |
+| model_sndr_nominal (model at tt, no mismatch; the model fault's row) | at least 78 dB | 82.7 dB | tt | model | met |
 
 Every row that is missed stands in `signoff/pending` with its reason, so the verdict is
 `SIGNOFF OPEN`, not `SIGNOFF PASS`. The first integrator's settling at ff_hot sets most of what
-misses. There its loss of one cycle follows the sign of the step by about +-660 uV, enters x1
-unshaped, and holds the model at 65 to 66 dB, and its harmonics lie above those of the unit
-weights, so DWA moves little. At tt the model meets 78 dB in every sample (79.6 to 80.4 dB) and
-DWA takes the largest harmonic down by 8 to 10 dB. The same cause holds integ1_step and
+misses. There its loss of one cycle follows the sign of the step, enters x1 unshaped, and holds
+the model at 65.7 to 66.1 dB, and its harmonics lie above those of the unit weights, so DWA moves
+little. At ss_cold the model reads 75.7 to 77.2 dB, where it read 76.4 to 79.2 dB before integ2's
+top plates sampled onto a shared node (not analysed yet). At tt the model meets 78 dB in every
+sample (80.7 to 81.7 dB) and DWA takes the largest harmonic down by 10.4 to 10.8 dB. The same cause holds integ1_step and
 integ1_loss open, and the design notes give every attempt.
 
 The transistor loop converts at every corner. The agreement row compares means of 64 codes,
@@ -109,7 +110,7 @@ integ1_loss reads. `make loss_table` prints the longer table for the datasheet.
 
 The planted faults are each caught by their row in the same run: autozero_cap_small by
 ktc_margin (3.86 dB), integ2_sampling_cap_small (Cs2 drawn a tenth of its size) by
-model_sndr_nominal (77.2 dB), dwa_wrap_off_by_one (the DWA rotation's wrap one place short) by
+model_sndr_nominal (77.0 dB), dwa_wrap_off_by_one (the DWA rotation's wrap one place short) by
 ctrl_bench (1897 failures), and unit_plate_on_neighbour by integ1's LVS.
 
 Two decks that are no rows give figures of the design review. `signoff run` does not run them,
@@ -126,44 +127,40 @@ landing with the same SAR:
 
 ## Run time
 
-On this machine (8 cores), the whole of `.ci/run` took 71.3 minutes (4279 s) on a clean clone
-with an empty HOME (commit 630f54e), against the plan's 60. The modulator's spec check took
-67.7 minutes, its faults 2.5 and the unit tests 0.9. A second run on commit 84bc2a6, which adds
-only documents and a refactor of the model's state runner, took 67.5 minutes (4051 s) and gave
-the same figures. signoff gives one worker a core to the runs in the order of the rows, so the
-five loop runs start first and set the floor. They ended 57.3 to 63.5 minutes in, and the short
-runs on the other three cores ended 4 minutes after the last of them. The first integrator's
-configuration runs beside the modulator's and took under 3 minutes.
+On this machine (8 cores, nproc 8), the whole of `.ci/run` took 51.3 minutes (3075 s) on a
+clean clone with an empty HOME (commit 1a62991). The modulator's spec check took 48.4 minutes,
+its faults 2.3 and the unit tests 0.5. signoff gives one worker a core to the runs in the order
+of the rows, so the five loop runs start first and set the floor: they ended 45 to 48 minutes
+in. The first integrator's configuration runs beside the modulator's and took under 2 minutes.
+Every bench ran 25 to 35 % faster than in the last landing's CI (71.3 minutes, 535
+core-minutes), although no bench's cycle or sample count changed, so most of the gain is the
+machine's. By that ratio (377 against 535 core-minutes of simulation), the same CI on the last
+landing's machine would take about 73 minutes; that is an estimate, not a run.
 
 Each run's minutes are its wall time beside the others, one simulation a core, so they stand
 for core-minutes. For the loop, the bench's own CPU count is given too.
 
 | Bench | Runs | Core-minutes a run | Core-minutes | Plan |
 |---|---|---|---|---|
-| loop (model block runs, then 96 cycles of the extracted integ1 with port buffers) | 5 | 54.6 to 60.8 CPU (3.0 to 3.2 block runs, 51.4 to 57.6 loop), 57.3 to 63.5 wall | 299 | at most 55 a run, 275 |
-| model (block runs, then three model runs of 65,536 samples) | 19 | 3.2 to 4.5 | 70 | at most 3 a run, 48 |
-| integ1_step | 9 | 1.4 to 2.0 | 15 | at most 2 a run, 42 with the next two |
-| integ1_step (`signoff/integ1.toml`) | 3 | 1.7 to 1.8 | 5 | |
-| integ2_step (its driver extracted) | 9 | 1.7 to 2.2 | 17 | |
-| startup | 9 | 3.3 to 4.1 | 34 | at most 3.5 a run, 63 with sar_levels |
-| sar_levels | 9 | 2.8 to 3.6 | 30 | |
-| integ1_offset | 30 | 0.6 to 0.9 | 22 | 0.6 a run, 18 |
-| clkgen | 9 | 1.9 to 2.4 | 19 | at most 1.2 a run, 25 with the next three |
-| integ1_loop | 9 | 0.8 to 1.2 | 10 | |
-| integ2_loop | 9 | 0.2 to 0.8 | 3 | |
+| loop (model block runs, then 96 cycles of the extracted integ1 with port buffers) | 5 | 40.7 to 43.9 CPU for the transistor loop, 44.0 to 47.0 wall | 225 | at most 55 a run, 275 |
+| model (block runs, then three model runs of 65,536 samples) | 19 | 2.2 to 3.1 | 49 | at most 3 a run, 48 |
+| integ1_step | 9 | 1.0 to 1.8 | 11 | at most 2 a run, 42 with the next two |
+| integ1_step (`signoff/integ1.toml`) | 3 | 1.2 to 1.5 | 4 | |
+| integ2_step (its driver extracted) | 9 | 1.1 to 1.4 | 11 | |
+| startup | 9 | 2.2 to 2.6 | 22 | at most 3.5 a run, 63 with sar_levels |
+| sar_levels | 9 | 1.6 to 2.1 | 17 | |
+| integ1_offset | 30 | 0.3 to 0.6 | 14 | 0.6 a run, 18 |
+| clkgen | 9 | 1.4 to 1.6 | 13 | at most 1.2 a run, 25 with the next three |
+| integ1_loop | 9 | 0.6 to 0.9 | 7 | |
+| integ2_loop | 9 | 0.2 | 2 | |
 | ktc | 3 | under 0.1 | 0 | |
-| ctrl_flow (stock flow on 2 cores), ctrl_tb | 1, 1 | 7.2 wall, under 0.1 | 14 | 35 with the rest |
-| DRC, LVS and extraction of integ1, faults, unit tests | | 0.6, 0.1, 0.1; 2.5 and 0.2 wall; 0.9 | 6 | |
-| Total | | | about 535 | about 505 |
+| ctrl_flow (stock flow on 2 cores), ctrl_tb | 1, 1 | 5.4 wall, under 0.1 | 11 | 35 with the rest |
+| DRC, LVS and extraction of integ1, faults, unit tests | | 2.3 and 0.2 wall for the faults; 0.5 | 5 | |
+| Total | | | about 385 | about 505 |
 
-The loop runs are at their plan's line or up to 6 minutes over it, the model runs take 3.2 to
-4.5 minutes against 3 (the step schedule that separates unit weights from the loss added four
-cycles, and the die deck and the charge deck of the unit weights 5 to 8 s), and clkgen takes up
-to twice its line. The step decks now run only the steps that their rows read, 1.4 to 2.2
-minutes a run against 12 to 17 before. A profile of one loop run is in the design notes: 69 %
-of its time is device evaluation, and a quarter of its time points are rejected. On a 2-core
-machine the same CI would take about 270 minutes, over the 120-minute limit of a run; that is
-an estimate, not a run.
+The benches that this landing adds (`ringamp_op`, `ringamp2_op`, `integ2_cm`) feed no row, so
+CI does not run them. `make grid` takes about 12 minutes of 8 cores (72 runs) and `make crossed`
+about 15 (49 runs).
 
 ## Layout
 
