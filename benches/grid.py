@@ -57,7 +57,7 @@ CROSSED_COLUMNS = [
     ("integ2 gap (deg)", "integ2_loop", "row.integ2_gap_pm", "{:.1f}"),
     ("integ2_settling (mV)", "integ2_step", "row.integ2_settling", "{:.2f}"),
     ("startup (us)", "startup", "row.startup", "{:.2f}"),
-    ("clkgen least gap (ns)", "clkgen", "gap", "{:.2f}"),
+    ("clkgen least gap (ns)", "clkgen", "least_gap", "{:.2f}"),
     ("clkgen_lead (ns)", "clkgen", "row.clkgen_lead", "{:.2f}"),
 ]
 
@@ -142,16 +142,19 @@ def parse_figures(bench, text):
     return found
 
 
+def figures_in_log(bench, point, text, path):
+    try:
+        return parse_figures(bench, text)
+    except GridError as error:
+        raise GridError(f"{error} at {point['name']} (log {path})") from None
+
+
 def logged(bench, point, out_root, config):
     """The figures of an earlier run, from the log that run wrote."""
     path = os.path.join(out_root, bench, point["name"], "grid.log")
     if not os.path.exists(path):
         raise GridError(f"no log of {bench} at {point['name']} ({path})")
-    text = open(path).read()
-    try:
-        return parse_figures(bench, text), 0.0
-    except GridError as error:
-        raise GridError(f"{error} at {point['name']} (log {path})") from None
+    return figures_in_log(bench, point, open(path).read(), path), 0.0
 
 
 def run(bench, point, out_root, config):
@@ -163,17 +166,15 @@ def run(bench, point, out_root, config):
     result = subprocess.run(command, capture_output=True, text=True)
     minutes = (time.monotonic() - started) / 60
     os.makedirs(out, exist_ok=True)
-    with open(os.path.join(out, "grid.log"), "w") as log:
+    path = os.path.join(out, "grid.log")
+    with open(path, "w") as log:
         log.write(" ".join(command) + "\n" + result.stdout + result.stderr)
     # A missed row exits 1 with its figures printed; anything else is a failed run
     missed = re.search(r"^row \S+, missed", result.stdout, re.MULTILINE)
     if result.returncode not in (0, 1) or (result.returncode == 1 and not missed):
         raise GridError(f"{bench} at {point['name']} exited with {result.returncode} "
-                        f"(log {out}/grid.log)")
-    try:
-        return parse_figures(bench, result.stdout), minutes
-    except GridError as error:
-        raise GridError(f"{error} at {point['name']} (log {out}/grid.log)") from None
+                        f"(log {path})")
+    return figures_in_log(bench, point, result.stdout, path), minutes
 
 
 def lowest_margin(figures, loop):
@@ -191,9 +192,9 @@ def cell(results, point, bench, figure, style):
     figures = results[key]
     if isinstance(figures, str):
         return "failed"
-    if figure in ("phase3", "phase1", "gap") and bench != "clkgen":
+    if figure in ("phase3", "phase1", "gap"):
         return style.format(lowest_margin(figures, figure))
-    if figure == "gap":
+    if figure == "least_gap":
         gaps = [value for name, value in figures.items()
                 if name.startswith("row.clkgen_gap_")]
         if not gaps:

@@ -1,5 +1,6 @@
 # Ring amplifier operating point
 
+import math
 import os
 import re
 import sys
@@ -138,7 +139,13 @@ def printed(output, expression):
     match = re.search(pattern, output.lower())
     if not match:
         raise OperatingPointError(f"ngspice printed no value for {expression}")
-    return float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise OperatingPointError(f"{expression} is not a number: {match.group(1)}") from None
+    if not math.isfinite(value):
+        raise OperatingPointError(f"{expression} is not finite")
+    return value
 
 
 def main():

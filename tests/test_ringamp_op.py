@@ -44,3 +44,11 @@ def test_missing_second_stage_fails():
     block, gates = schematic(drop="XP2p")
     with pytest.raises(ringamp_op.OperatingPointError, match="second stage"):
         ringamp_op.amplifier_devices(block, gates, ("x1p", "x1n"))
+
+
+def test_unreadable_value_fails():
+    with pytest.raises(ringamp_op.OperatingPointError, match="not finite"):
+        ringamp_op.printed("@m.xdut.x1[gm] = nan\n", "@m.xdut.x1[gm]")
+    with pytest.raises(ringamp_op.OperatingPointError, match="not a number"):
+        ringamp_op.printed("@m.xdut.x1[gm] = 1.2e\n", "@m.xdut.x1[gm]")
+    assert ringamp_op.printed("@m.xdut.x1[gm] = 2.5e-06\n", "@m.xdut.x1[gm]") == 2.5e-06
