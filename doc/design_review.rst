@@ -6,8 +6,9 @@ concrete cases through it and reported the faults below, each with its failing c
 set of cases (S1 to S4) came from a later reading of the plan and the specification, and a review
 of the first landing, with simulations, gave R9 to R17. A review of the drawn integrator and the
 model, with simulations, gave R18 to R27, and a review of the plan for the ring amplifier's bias
-gave R28 to R31. The table gives the severity, the fix, and the test or run that covers each
-finding today. A finding whose cover is not built yet says so.
+gave R28 to R31. A reading of the results tables gave R32. The table gives the severity, the
+fix, and the test or run that covers each finding today. A finding whose cover is not built yet
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +318,10 @@ finding today. A finding whose cover is not built yet says so.
      - integ2 gets its own set point, and its loops are in the grid.
      - integ2's loops and operating point are in ``make grid`` (48.6 deg at ss, 1.62 V, -40 C).
        No bias is in the design, so integ2 has no set point of its own yet.
+   * - R32
+     - The results tables named integ1_offset the first integrator's input-referred offset; its
+       bench reads the ring amplifier's offset at the summing node, without switch charge
+       injection.
+     - Cosmetic
+     - The tables' conditions say so.
+     - The rows generator's note, and its test.

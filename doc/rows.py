@@ -22,6 +22,9 @@ CAUGHT = re.compile(r"^(caught by \S+?)(?:: |$)")
 # Benches not built yet, and what their figures will come from
 PLANNED_VIEWS = {"model": "model", "ctrl_tb": "RTL",
                  "ctrl_flow": "routed netlist"}
+# What a row's bench reads, where the row's name says more than that
+WHERE_NOTES = {"integ1_offset": "ring amplifier's offset at the summing node, "
+                                "switch charge injection not included"}
 
 
 class RowsError(Exception):
@@ -223,6 +226,8 @@ def spec_rows(name, rows, report, folder, pending):
         match = ITEM.match(item["text"])
         if match:
             fill_figure(entry, match)
+            if row["name"] in WHERE_NOTES:
+                entry["where"] += "; " + WHERE_NOTES[row["name"]]
         if item["status"] == "pass":
             if not match:
                 raise RowsError(f"cannot read the figure of row {row['name']}: {item['text'][:80]}")

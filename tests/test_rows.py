@@ -153,3 +153,19 @@ def test_datasheet_without_its_lines_fails(reports, tmp_path):
                         "--datasheet", str(sheet), "--root", ROOT])
     assert status == 1
     assert sheet.read_text() == "# small\n\nNo generated part.\n"
+
+
+def test_a_rows_note_follows_its_corner(reports, monkeypatch):
+    monkeypatch.setattr(rows, "WHERE_NOTES", {"margin": "loop broken at the output"})
+    lines = generate(str(reports))
+    assert row_line(lines, "margin")[3] == "ss_cold, -40 C; loop broken at the output"
+    assert row_line(lines, "settle")[3] == "ff_hot, 85 C"
+    print("rows: a row's note written after its corner")
+
+
+def test_datasheet_offset_row_carries_its_note():
+    with open(os.path.join(ROOT, "doc", "datasheet.md")) as handle:
+        lines = handle.read().splitlines()
+    where = row_line(lines, "integ1_offset")[3]
+    assert where.endswith("; " + rows.WHERE_NOTES["integ1_offset"])
+    print("rows: the datasheet's integ1_offset row says what its bench reads")

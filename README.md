@@ -47,7 +47,7 @@ at each corner.
 | integ1_step | at most 1.0 mV | 11.98 mV | ff_hot, 85 C (5.07 and 7.73 mV at -40 and 27 C, 1.54 mV at tt, 85 C) | extracted | missed |
 | integ1_step (drawn block alone, `signoff/integ1.toml`) | at most 1.0 mV | 11.96 mV | ff_hot (0.69 mV at tt, 0.24 mV at ss_cold) | extracted | missed |
 | integ1_pm | at least 45 deg | 49.5 deg | ss_cold, 85 C | extracted | met |
-| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.52 to +0.36 mV | tt | extracted | met |
+| integ1_offset | within +-3 mV (3 sigma, 30 samples) | -0.52 to +0.36 mV | tt; ring amplifier's offset at the summing node, switch charge injection not included | extracted | met |
 | ktc_margin | at least 6 dB | 6.46 dB | ff_hot | extracted | met |
 | integ2_pm | at least 45 deg | 48.6 deg | ss_cold, -40 C | schematic | met |
 | startup | at most 15 us | 9.88 us | ss_cold, -40 C | extracted integ1 | met |

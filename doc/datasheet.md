@@ -179,7 +179,7 @@ Rows of the specification:
 | agreement | at most 0.005 FS | 0.002083 FS | tt, vin_fs -0.4 | 0 to 0.002083 (3 values) | extracted integ1 | met |
 | integ1_step | at most 1 mV | 11.98 mV | ff_hot, 85 C | 0.2469 to 11.98 (9 values, 4 outside) | extracted | missed |
 | integ1_pm | at least 45 deg | 49.5 deg | ss_cold, 85 C | 49.5 to 93.11 (9 values) | extracted | met |
-| integ1_offset | -3 to 3 mV (3 sigma of 30 samples) | -0.5216 mV | tt, 3 sigma of 30 samples | -0.5216 to 0.364 (2 values) | extracted | met |
+| integ1_offset | -3 to 3 mV (3 sigma of 30 samples) | -0.5216 mV | tt, 3 sigma of 30 samples; ring amplifier's offset at the summing node, switch charge injection not included | -0.5216 to 0.364 (2 values) | extracted | met |
 | ktc_margin | at least 6 dB | 6.459 dB | ff_hot | 6.459 to 7.582 (3 values) | extracted | met |
 | integ2_pm | at least 45 deg | 48.65 deg | ss_cold, -40 C | 48.65 to 88.44 (9 values) | schematic | met |
 | startup | at most 15 us | 9.877 us | ss_cold, -40 C | 9.843 to 9.877 (9 values) | extracted integ1 | met |
