@@ -179,6 +179,8 @@ def fill_figure(entry, match):
     """Worst figure, its corner and the spread of a row from sign-off's text."""
     entry["figure"] = figure_text(match["value"]) + (f" {match['unit']}" if match["unit"] else "")
     entry["where"] = where_text(match["where"])
+    if entry["row"] in WHERE_NOTES:
+        entry["where"] += "; " + WHERE_NOTES[entry["row"]]
     if match["count"]:
         entry["range"] = (f"{figure_text(match['low'])} to {figure_text(match['high'])} "
                           f"({match['count']} values"
@@ -226,8 +228,6 @@ def spec_rows(name, rows, report, folder, pending):
         match = ITEM.match(item["text"])
         if match:
             fill_figure(entry, match)
-            if row["name"] in WHERE_NOTES:
-                entry["where"] += "; " + WHERE_NOTES[row["name"]]
         if item["status"] == "pass":
             if not match:
                 raise RowsError(f"cannot read the figure of row {row['name']}: {item['text'][:80]}")
