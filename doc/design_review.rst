@@ -324,4 +324,4 @@ says so.
        injection.
      - Cosmetic
      - The tables' conditions say so.
-     - The rows generator's note, and its test.
+     - ``tests/test_rows.py``, which checks the note in the datasheet's row.
